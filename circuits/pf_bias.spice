@@ -1,0 +1,61 @@
+* Bias distribution with power-down clamps
+
+.subckt pf_bias IREF ICF PD PDB VNB VNL VNC VPB VPC VPA VICP VICN VCM VDD VSS
+
+* IREF master, four 2.5 uA units; it keeps its current in power-down
+XM IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
+
+* VNB line through a pass switch, clamped low in power-down
+XNBP IREF PDB VNB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNBC VNB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* VPB line, PMOS unit of 10 uA
+XPBS VPB VNB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
+XPBD VPB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XPBC VPB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* VNL line, wide diode for sinks with 0.1 V of Vdsat
+XNLS VNL VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XNLD VNL VNL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
+XNLC VNL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* VPC line, fold cascode gate 1.45 V below VDD
+* The diode is short and narrow so that its overdrive covers the fold source and cascode together.
+XPCS VPC VNL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
+XPCD VPC VPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.25 as=0.25 pd=2.3 ps=2.3
+XPCC VPC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* VNC line, NMOS cascode replica on 0.6 V of res_high_po
+XNCS VNC VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XNCD VNC VNC NCR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XNCR NCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
+XNCC VNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* overdrive reference: equal lvt devices whose gates differ by a = R_A * 5 uA
+* With I_q = 4 I_p the pair-P overdrive equals a, so VPA carries 4 k a^2.
+XRS GQ VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XRK EG VNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XRP EG EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XRQ VPA GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XRD VPA VPA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XRM EG VPA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XRU EG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XRC VPA PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XREC EG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* I_CF diode for the DAC output and its PMOS copy
+XICD ICF ICF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XICR ICF PDB VICN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XICC VICN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XIPC VICP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* VCM at 0.65 VDD from res_high_po, cut in power-down
+XVT VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=196
+XVB VCM VCB VSS sky130_fd_pr__res_high_po w=1 l=368
+XVS VCB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XVC VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+.ends pf_bias

@@ -1,0 +1,20 @@
+* Differential-difference common-mode amplifier
+
+.subckt pf_cmfb OUTP OUTN VCM CMC VNB VDD VSS
+
+* pairs on OUTP and OUTN, each against VCM
+XT1 T1 VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XT2 T2 VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XM1 DP OUTP T1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM2 DN VCM T1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM3 DP OUTN T2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM4 DN VCM T2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* loads, wide for a low drop so that the pairs stay saturated at 1.7 V
+XLP DP DP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XLN DN DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* output current into CMC, four times the DP branch
+XO CMC DP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.6 as=4.6 pd=35 ps=35
+
+.ends pf_cmfb
