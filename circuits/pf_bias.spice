@@ -1,6 +1,6 @@
 * Bias distribution with power-down clamps
 
-.subckt pf_bias IREF ICF PD PDB VNB VNL VNC VPB VPC VPA VICP VICN VCM VDD VSS
+.subckt pf_bias IREF ICF PD PDB VNB VNL VNC VNS VPB VPC VTAIL VICP VICN VCM VPBD VPCD VDD VSS
 
 * IREF master, four 2.5 uA units; it keeps its current in power-down
 XM IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
@@ -31,8 +31,14 @@ XNCD VNC VNC NCR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8
 XNCR NCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
 XNCC VNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
+* VNS line, replica of the fixed branch sinks at 10 uA
+XNSS VNS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XNSD VNS VNS NSR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XNSR NSR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=38
+XNSC VNS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
 * overdrive reference: equal lvt devices whose gates differ by a = R_A * 5 uA
-* With I_q = 4 I_p the pair-P overdrive equals a, so VPA carries 4 k a^2.
+* With I_q = 4 I_p the overdrive of XRP equals a, and EG sinks I_a = k a^2.
 XRS GQ VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=33
 XRK EG VNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -44,6 +50,35 @@ XRU EG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=
 XRC VPA PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XREC EG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
+* replica half quad: pair-A device at overdrive a on RS1, pair-B device V_B lower on RS2
+* Their sum, scaled to the quads, is the tail of every slice, so a holds at every corner and code.
+XGA DT VCM RS1 RS1 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XGAS RS1 EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XGB DT VCM RS2 RS2 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XGBS RS2 VGR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* replica V_B, as in the slices
+XGIP RS1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XGRB RS1 QR VSS sky130_fd_pr__res_high_po w=1 l=33.3
+XGIN QR VICN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* loop holding RS2 at QR by the pair-B sink
+XGT GS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XG1 VGR QR GS GS sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XG2 GD RS2 GS GS sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XGL1 GD GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XGL2 VGR GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XGC VGR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XGRC VGR PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* tail line: replica current times 0.875 into two fingers of the tail, 1/16 of one slice tail
+* The quads are 3.47 times the replica devices, so the slice tail is 4 x 3.47 = 13.9 replica currents.
+XDT DT DT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1 nf=2 ad=2.0 as=2.0 pd=15 ps=15
+XTD VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=22 ps=22
+XDTC DT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XTLC VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
 * I_CF diode for the DAC output and its PMOS copy
 XICD ICF ICF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XICR ICF PDB VICN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -52,9 +87,20 @@ XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 
 XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XIPC VICP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* VCM at 0.65 VDD from res_high_po, cut in power-down
-XVT VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=196
-XVB VCM VCB VSS sky130_fd_pr__res_high_po w=1 l=368
+* DAC gate line, ten unit sources in parallel carrying 10 uA
+XDBS VPBD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
+XDBD VPBD VPBD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=5.8 as=5.8 pd=46 ps=46
+XDBC VPBD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* DAC cascode line
+XDCS VPCD VNL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XDCD VPCD VPCD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.25 as=0.25 pd=2.3 ps=2.3
+XDCC VPCD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* VCM at 0.62 VDD from res_high_po, cut in power-down
+* Set low for the top of the output swing; CR2 keeps 0.17 V at ss_hot.
+XVT VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=213
+XVB VCM VCB VSS sky130_fd_pr__res_high_po w=1 l=351
 XVS VCB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XVC VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -1,35 +1,27 @@
-* Floating V_B source and replica-held tail
+* Floating V_B source and tail
 
-.subckt pf_vb CR1 CR2 TG VCM VPA VPB VPC VNB VICP VICN PD VDD VSS
+.subckt pf_vb CR1 CR2 VTAIL VGO VGI VPB VICP VICN PD VDD VSS
 
 * V_B = R_B * I_CF / 2, with half of I_CF fed into CR1 and taken out at Q
 * R_B sets 10 MHz at code 14 at tt; res_high_po tracks the DAC reference
 XIP CR1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XRB CR1 Q VSS sky130_fd_pr__res_high_po w=1 l=32
+XRB CR1 Q VSS sky130_fd_pr__res_high_po w=1 l=33.3
 XIN Q VICN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * pass device carries the pair-A current; wide so that it stays strong at small V_B
-XVB CR1 VG CR2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42 ps=42
+XVB CR1 VGI CR2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42 ps=42
 
 * local loop amplifier holds CR2 at Q
 * PMOS inputs because Q and CR2 sit 0.2 to 0.4 V above VSS
 XAT AS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XA1 AD Q AS AS sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
-XA2 VG CR2 AS AS sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XA2 VGO CR2 AS AS sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XAL1 AD AD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XAL2 VG AD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XCG VG VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XVGC VG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XAL2 VGO AD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XCG VGO VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XVGC VGO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* overdrive sense, a quarter of a pair-A device at CR1 against I_a = k a^2 from VPA
-XSEN SF VCM CR1 CR1 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XSF SF VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XSC TG VPC SF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XSA TG VPA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XSN TG VNB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
-
-* tail, 0.1 V overdrive for headroom at CR2
-XT CR2 TG VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=46 as=46 pd=340 ps=340
-XTGC TG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* tail from the replica line, 0.1 V overdrive for headroom at CR2
+XT CR2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=32 ad=46 as=46 pd=350 ps=350
 
 .ends pf_vb

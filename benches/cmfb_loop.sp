@@ -1,0 +1,67 @@
+Common-mode loop phase margin at nodes 1, 3 and 4
+
+* supplies, reference and code
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref 10u
+ven en 0 {vdd}
+vc0 code0 0 0
+vc1 code1 0 0
+vc2 code2 0 0
+vc3 code3 0 0
+vc4 code4 0 {vdd}
+
+* input from 200 ohm per side at VCM
+vcm cm 0 {0.62*vdd}
+rsp cm inp 200
+rsn cm inn 200
+
+* filter with each common-mode loop opened by a probe
+.include $ROOT/circuits/pf_filter.spice
+xs iref code0 code1 code2 code3 code4 en vcm vpa vpb vpc vnb vnc vns vicp vicn pd pdb vdd 0 pf_support
+xl inp inn outp outn v1p v1n v4p v4n cmc1 cmo1 cmc3 cmo3 cmc4 cmo4 vcm vpa vpb vpc vnb vnc vns vicp vicn pd pdb vdd 0 pf_ladder
+cl1 outp 0 0.52p
+cl2 outn 0 0.52p
+
+* Tian probes: the voltage source closes the loop at DC, the current source injects into the amplifier side
+vp1 cmc1 cmo1 dc 0 ac 0
+ip1 0 cmo1 dc 0 ac 0
+vp3 cmc3 cmo3 dc 0 ac 0
+ip3 0 cmo3 dc 0 ac 0
+vp4 cmc4 cmo4 dc 0 ac 0
+ip4 0 cmo4 dc 0 ac 0
+
+.control
+set num_threads=1
+op
+setplot const
+let worst = 180
+foreach node 1 3 4
+  * voltage injection
+  alter vp$node acmag = 1
+  ac dec 40 10k 2G
+  let vy = v(cmc$node)
+  set vplot = $curplot
+  * current injection
+  alter vp$node acmag = 0
+  alter ip$node acmag = 1
+  ac dec 40 10k 2G
+  alter ip$node acmag = 0
+  let ixy = -i(vp$node)
+  let den = {$vplot}.vy + ixy
+  let loop = 1/den - 1
+  let mag = abs(loop)
+  let phase = 180/pi*cph(loop)
+  print loop[0] mag[0] phase[0] mag[80] phase[80]
+  let pm = 0
+  meas ac fc when mag=1 fall=1
+  meas ac phc find phase at=fc
+  let pm = 180 + phc
+  echo "node $node unity $&fc Hz, margin $&pm deg"
+  if pm < const.worst
+    let const.worst = pm
+  end
+end
+echo "pm_deg = $&const.worst"
+.endc
+.end

@@ -1,0 +1,30 @@
+Passband edge after trim
+
+* supplies, code and enable
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vc0 code0 0 0
+vc1 code1 0 0
+vc2 code2 0 0
+vc3 code3 0 0
+vc4 code4 0 {vdd}
+
+* differential input at VCM
+vcm cm 0 {0.62*vdd}
+vd vd 0 dc 0 ac 1
+ep sp cm vd 0 0.5
+en sn cm vd 0 -0.5
+
+.include $ROOT/circuits/pf_filter.spice
+.include $ROOT/benches/harness.inc
+x1 sp sn outp outn code0 code1 code2 code3 code4 en vdd pf_bench
+
+.include $ROOT/benches/trim.inc
+
+.control
+let error_pct = 100*abs($fp_best - 10)/10
+echo "fp_err_pct = $&error_pct"
+echo "code = $code"
+echo "fp_mid_mhz = $fp_mid"
+.endc
+.end

@@ -1,0 +1,86 @@
+* Third-order elliptic Gm-C lowpass
+
+* Ladder of four slices and the node capacitors
+
+.subckt pf_ladder INP INN OUTP OUTN V1P V1N V4P V4N CMC1 CMO1 CMC3 CMO3 CMC4 CMO4 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS
+.param cw_signal=20f
+
+* slices: A and B share node 1 and its CMC line
+XA INP INN INP INN V1P V1N CMC1 CMO1 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
+XB V1N V1P V4N V4P V1P V1N CMC1 CMO1 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
+XC V1P V1N OUTN OUTP V4P V4N CMC4 CMO4 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
+XD V4P V4N OUTN OUTP OUTP OUTN CMC3 CMO3 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
+
+* node capacitors, per side, less the OTA, wire and load capacitance they absorb
+* C1 = C3 = 2.64 pF, C4 = 2.29 pF and C2 = 0.28 pF in all, for G = 139 uS at 10 MHz
+* absorbed: about 70 fF an OTA output, 38 fF an OTA input, 20 fF of wire, 0.52 pF of load at node 3
+XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=34.7 l=34.7
+XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=34.7 l=34.7
+XC4P V4P VSS sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6
+XC4N V4N VSS sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6
+XC3P OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3
+XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3
+XC2P V1P OUTP sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+XC2N V1N OUTN sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+
+* wire loads
+CW1P V1P VSS {cw_signal}
+CW1N V1N VSS {cw_signal}
+CW4P V4P VSS {cw_signal}
+CW4N V4N VSS {cw_signal}
+CW3P OUTP VSS {cw_signal}
+CW3N OUTN VSS {cw_signal}
+CWIP INP VSS {cw_signal}
+CWIN INN VSS {cw_signal}
+CWC1 CMC1 VSS {cw_signal}
+CWC3 CMC3 VSS {cw_signal}
+CWC4 CMC4 VSS {cw_signal}
+
+.ends pf_ladder
+
+* Control, DAC and bias with their wire loads
+
+.subckt pf_support IREF CODE0 CODE1 CODE2 CODE3 CODE4 EN VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS
+
+* estimated wire loads, per net and side
+.param cw_bias=50f cw_logic=10f
+
+* control logic, DAC and bias
+XCTRL EN CODE0 CODE1 CODE2 CODE3 CODE4 D0 D1 D2 D3 D4 DB0 DB1 DB2 DB3 DB4 PD PDB VDD VSS pf_ctrl
+XDAC D0 D1 D2 D3 D4 DB0 DB1 DB2 DB3 DB4 PD VPBD VPCD ICF VDD VSS pf_dac
+XBIAS IREF ICF PD PDB VNB VNL VNC VNS VPB VPC VTAIL VICP VICN VCM VPBD VPCD VDD VSS pf_bias
+
+* wire loads
+CWVCM VCM VSS {cw_bias}
+CWVTL VTAIL VSS {cw_bias}
+CWVPB VPB VSS {cw_bias}
+CWVPC VPC VSS {cw_bias}
+CWVNB VNB VSS {cw_bias}
+CWVNC VNC VSS {cw_bias}
+CWVNS VNS VSS {cw_bias}
+CWICP VICP VSS {cw_bias}
+CWICN VICN VSS {cw_bias}
+CWPD PD VSS {cw_bias}
+CWPDB PDB VSS {cw_bias}
+CWICF ICF VSS {cw_logic}
+CWD0 D0 VSS {cw_logic}
+CWD1 D1 VSS {cw_logic}
+CWD2 D2 VSS {cw_logic}
+CWD3 D3 VSS {cw_logic}
+CWD4 D4 VSS {cw_logic}
+CWB0 DB0 VSS {cw_logic}
+CWB1 DB1 VSS {cw_logic}
+CWB2 DB2 VSS {cw_logic}
+CWB3 DB3 VSS {cw_logic}
+CWB4 DB4 VSS {cw_logic}
+
+.ends pf_support
+
+* Filter top level
+
+.subckt pf_filter INP INN OUTP OUTN IREF CODE0 CODE1 CODE2 CODE3 CODE4 EN VDD VSS
+XSUP IREF CODE0 CODE1 CODE2 CODE3 CODE4 EN VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_support
+
+* ladder, with each common-mode loop closed
+XLAD INP INN OUTP OUTN V1P V1N V4P V4N CMC1 CMC1 CMC3 CMC3 CMC4 CMC4 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_ladder
+.ends pf_filter
