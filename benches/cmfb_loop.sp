@@ -18,8 +18,8 @@ rsn cm inn 200
 
 * filter with each common-mode loop opened by a probe
 .include $ROOT/circuits/pf_filter.spice
-xs iref code0 code1 code2 code3 code4 en vcm vpa vpb vpc vnb vnc vns vicp vicn pd pdb vdd 0 pf_support
-xl inp inn outp outn v1p v1n v4p v4n cmc1 cmo1 cmc3 cmo3 cmc4 cmo4 vcm vpa vpb vpc vnb vnc vns vicp vicn pd pdb vdd 0 pf_ladder
+xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vns vicp vicn pd pdb vdd 0 pf_support
+xl inp inn outp outn v1p v1n v4p v4n cmc1 cmo1 cmc3 cmo3 cmc4 cmo4 vcm vtail vpb vpc vnb vnc vns vicp vicn pd pdb vdd 0 pf_ladder
 cl1 outp 0 0.52p
 cl2 outn 0 0.52p
 
@@ -52,7 +52,6 @@ foreach node 1 3 4
   let loop = 1/den - 1
   let mag = abs(loop)
   let phase = 180/pi*cph(loop)
-  print loop[0] mag[0] phase[0] mag[80] phase[80]
   let pm = 0
   meas ac fc when mag=1 fall=1
   meas ac phc find phase at=fc

@@ -87,14 +87,21 @@ XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 
 XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XIPC VICP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* DAC gate line, ten unit sources in parallel carrying 10 uA
-XDBS VPBD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
-XDBD VPBD VPBD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=5.8 as=5.8 pd=46 ps=46
+* DAC source line, four cascoded unit stacks of the DAC fed 4 uA, so that code 0 gives 20 unit currents
+XDBS VPBD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8
+XDB1 DBM1 VPBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDC1 VPBD VPCD DBM1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XDB2 DBM2 VPBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDC2 VPBD VPCD DBM2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XDB3 DBM3 VPBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDC3 VPBD VPCD DBM3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XDB4 DBM4 VPBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDC4 VPBD VPCD DBM4 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XDBC VPBD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* DAC cascode line
-XDCS VPCD VNL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XDCD VPCD VPCD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.25 as=0.25 pd=2.3 ps=2.3
+* DAC cascode line, long diode fed 1 uA
+XDCS VPCD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.7 ps=1.7
+XDCD VPCD VPCD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XDCC VPCD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * VCM at 0.62 VDD from res_high_po, cut in power-down

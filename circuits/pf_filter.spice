@@ -6,10 +6,10 @@
 .param cw_signal=20f
 
 * slices: A and B share node 1 and its CMC line
-XA INP INN INP INN V1P V1N CMC1 CMO1 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
-XB V1N V1P V4N V4P V1P V1N CMC1 CMO1 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
-XC V1P V1N OUTN OUTP V4P V4N CMC4 CMO4 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
-XD V4P V4N OUTN OUTP OUTP OUTN CMC3 CMO3 VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
+XA INP INN INP INN V1P V1N CMC1 CMO1 VGA VGA VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
+XB V1N V1P V4N V4P V1P V1N CMC1 CMO1 VGB VGB VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
+XC V1P V1N OUTN OUTP V4P V4N CMC4 CMO4 VGC VGC VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
+XD V4P V4N OUTN OUTP OUTP OUTN CMC3 CMO3 VGD VGD VCM VTAIL VPB VPC VNB VNC VNS VICP VICN PD PDB VDD VSS pf_unit
 
 * node capacitors, per side, less the OTA, wire and load capacitance they absorb
 * C1 = C3 = 2.64 pF, C4 = 2.29 pF and C2 = 0.28 pF in all, for G = 139 uS at 10 MHz
