@@ -40,7 +40,7 @@ XNSC VNS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps
 * overdrive reference: equal lvt devices whose gates differ by a = R_A * 5 uA
 * With I_q = 4 I_p the overdrive of XRP equals a, and EG sinks I_a = k a^2.
 XRS GQ VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=33
+XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=27.5
 XRK EG VNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XRP EG EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
 XRQ VPA GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
@@ -52,15 +52,16 @@ XREC EG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 
 
 * replica half quad: pair-A device at overdrive a on RS1, pair-B device V_B lower on RS2
 * Their sum, scaled to the quads, is the tail of every slice, so a holds at every corner and code.
-XGA DT VCM RS1 RS1 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+* The drains go to VDD and the currents are copied from the sinks, so the replica stays saturated.
+XGA VDD VCM RS1 RS1 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
 XGAS RS1 EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XGB DT VCM RS2 RS2 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XGBS RS2 VGR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XGB VDD VCM RS2 RS2 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XGBS RS2 VGR VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 
 * replica V_B, as in the slices
 XGIP RS1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XGRB RS1 QR VSS sky130_fd_pr__res_high_po w=1 l=33.3
-XGIN QR VICN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XGIN QR VICN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=7 as=7 pd=50 ps=50
 
 * loop holding RS2 at QR by the pair-B sink
 XGT GS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -71,20 +72,22 @@ XGL2 VGR GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.
 XGC VGR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XGRC VGR PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* tail line: replica current times 0.875 into two fingers of the tail, 1/16 of one slice tail
-* The quads are 3.47 times the replica devices, so the slice tail is 4 x 3.47 = 13.9 replica currents.
+* tail line: copies of both replica sinks, times 1.08, into four fingers of the tail
+* The quads are 4.32 times the replica devices, so the slice tail of 64 fingers is 17.3 replica currents.
+XGAC DT EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XGBC DT VGR VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 XDT DT DT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
-XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=1 nf=2 ad=2.0 as=2.0 pd=15 ps=15
-XTD VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=22 ps=22
+XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 nf=2 ad=2.5 as=2.5 pd=18 ps=18
+XTD VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
 XDTC DT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XTLC VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* I_CF diode for the DAC output and its PMOS copy
-XICD ICF ICF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+* I_CF diode for the DAC output, twice the sinks at Q, and the PMOS copy of half of it
+XICD ICF ICF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=14 as=14 pd=100 ps=100
 XICR ICF PDB VICN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XICC VICN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
-XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=7 as=7 pd=50 ps=50
+XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XIPC VICP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * DAC source line, four cascoded unit stacks of the DAC fed 4 uA, so that code 0 gives 20 unit currents

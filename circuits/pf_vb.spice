@@ -4,9 +4,10 @@
 
 * V_B = R_B * I_CF / 2, with half of I_CF fed into CR1 and taken out at Q
 * R_B sets 10 MHz at code 14 at tt; res_high_po tracks the DAC reference
+* The sink at Q is wide for 0.1 V of Vdsat, because Q sits with CR2 near 0.2 V at ss_hot.
 XIP CR1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XRB CR1 Q VSS sky130_fd_pr__res_high_po w=1 l=33.3
-XIN Q VICN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XIN Q VICN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=7 as=7 pd=50 ps=50
 
 * pass device carries the pair-A current; wide so that it stays strong at small V_B
 XVB CR1 VGI CR2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42 ps=42
@@ -21,7 +22,7 @@ XAL2 VGO AD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.
 XCG VGO VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XVGC VGO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* tail from the replica line, 0.1 V overdrive for headroom at CR2
-XT CR2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=32 ad=46 as=46 pd=350 ps=350
+* tail from the replica line, 64 fingers of 5 um for 0.085 V of Vdsat at CR2
+XT CR2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=1 nf=64 ad=93 as=93 pd=700 ps=700
 
 .ends pf_vb
