@@ -13,7 +13,12 @@ set fp_best = 0
 set err_best = 1e9
 set plan = 16
 set pass = 0
-repeat 2
+set low = 16
+set high = 16
+
+* Pass 0 is the mid code, pass 1 the prediction and its neighbours, and up to four
+* more passes step outward while the best code sits at the edge of those tried.
+repeat 6
   foreach code_try $plan
     let code_value = $code_try
     let level0 = $vsup*(code_value - 2*floor(code_value/2))
@@ -45,6 +50,7 @@ repeat 2
       set fp_best = "$&fedge_mhz"
     end
   end
+  set plan = ( )
   if $pass = 0
     let predicted = floor((20 + 16)*10/$fp_mid - 20 + 0.5)
     if predicted < 1
@@ -56,6 +62,23 @@ repeat 2
     let below = predicted - 1
     let above = predicted + 1
     set plan = ( "$&below" "$&predicted" "$&above" )
+    set low = "$&below"
+    set high = "$&above"
+  else
+    if $code = $low
+      if $low > 0
+        let below = $low - 1
+        set plan = ( "$&below" )
+        set low = "$&below"
+      end
+    end
+    if $code = $high
+      if $high < 31
+        let above = $high + 1
+        set plan = ( "$&above" )
+        set high = "$&above"
+      end
+    end
   end
   set pass = 1
 end
