@@ -1,6 +1,6 @@
 * Bias distribution with power-down clamps
 
-.subckt pf_bias IREF ICF PD PDB VNB VNL VNC VNS VPB VPC VTAIL VICP VICN VCM VPBD VPCD VDD VSS
+.subckt pf_bias IREF ICF PD PDB VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VDD VSS
 
 * IREF master, four 2.5 uA units; it keeps its current in power-down
 XM IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
@@ -30,12 +30,6 @@ XNCS VNC VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XNCD VNC VNC NCR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XNCR NCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
 XNCC VNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-
-* VNS line, replica of the fixed branch sinks at 10 uA
-XNSS VNS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XNSD VNS VNS NSR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XNSR NSR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=38
-XNSC VNS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * overdrive reference: equal lvt devices whose gates differ by a = R_A * 5 uA
 * With I_q = 4 I_p the overdrive of XRP equals a, and EG sinks I_a = k a^2.
@@ -106,6 +100,42 @@ XDBC VPBD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 
 XDCS VPCD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.7 ps=1.7
 XDCD VPCD VPCD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XDCC VPCD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* fast-charge pulse FC, high for about 150 ns after EN rises
+* TD is held at VDD in power-down and falls on 2.5 uA into 0.45 pF once the bias starts.
+XFTP TD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XFTN TD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XFTC TD VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XFI1P TDN TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XFI1N TDN TD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
+XFN1P FCM TDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XFN2P FC PD FCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XFN1N FC TDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
+XFN2N FC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
+XFI2P FCB FC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XFI2N FCB FC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* fast-charge boosters: four times each line's feed and diode, switched in while FC is high
+XNLSB BNL1 VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
+XNLS2 VNL FCB BNL1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNLDB BNL2 VNL VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=18.6 as=18.6 pd=140 ps=140
+XNLD2 VNL FC BNL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XPCSB BPC1 VNL VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=18.6 as=18.6 pd=140 ps=140
+XPCS2 VPC FC BPC1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XPCDB BPC2 VPC VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XPCD2 VPC FCB BPC2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNCSB BNC1 VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
+XNCS2 VNC FCB BNC1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNCDB BNC2 VNC BNCR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.6 as=4.6 pd=35 ps=35
+XNCD2 VNC FC BNC2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNCR1 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
+XNCR2 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
+XNCR3 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
+XNCR4 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
+XTLSB BTL1 DT VDD VDD sky130_fd_pr__pfet_01v8 w=34.4 l=1 nf=8 ad=10 as=10 pd=75 ps=75
+XTLS2 VTAIL FCB BTL1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XTDB BTL2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23 as=23 pd=170 ps=170
+XTD2 VTAIL FC BTL2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * VCM at 0.62 VDD from res_high_po, cut in power-down
 * Set low for the top of the output swing; CR2 keeps 0.17 V at ss_hot.

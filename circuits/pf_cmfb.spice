@@ -2,13 +2,17 @@
 
 .subckt pf_cmfb OUTP OUTN VCM CMC VNB VDD VSS
 
-* pairs on OUTP and OUTN, each against VCM
-XT1 T1 VNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XT2 T2 VNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XM1 DP OUTP T1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XM2 DN VCM T1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XM3 DP OUTN T2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XM4 DN VCM T2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* pairs on OUTP and OUTN, each against VCM, degenerated for a range of 0.15 V
+XT1A T1A VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XT1B T1B VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XT2A T2A VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XT2B T2B VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XR1 T1A T1B VSS sky130_fd_pr__res_high_po w=0.35 l=47
+XR2 T2A T2B VSS sky130_fd_pr__res_high_po w=0.35 l=47
+XM1 DP OUTP T1A VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM2 DN VCM T1B VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM3 DP OUTN T2A VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XM4 DN VCM T2B VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * loads, wide for a low drop so that the pairs stay saturated at 1.7 V
 XLP DP DP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
