@@ -32,10 +32,8 @@ noise v(outp,outn) vd dec 20 100k 10Meg 1000
 let vin_uvrms = inoise_total*1e6
 echo "vin_uvrms = $&vin_uvrms"
 let total = onoise_total^2
-let quad = 0
-foreach device xqa1 xqa2 xqa3 xqa4 xqb1 xqb2 xqb3 xqb4
-  let quad = quad + onoise_total.m.xu.xota.$device.msky130_fd_pr__nfet_01v8_lvt^2
-end
+let quad = onoise_total.m.xu.xota.xqa1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xu.xota.xqa2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xu.xota.xqa3.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xu.xota.xqa4.msky130_fd_pr__nfet_01v8_lvt^2
+let quad = quad + onoise_total.m.xu.xota.xqb1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xu.xota.xqb2.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xu.xota.xqb3.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xu.xota.xqb4.msky130_fd_pr__nfet_01v8_lvt^2
 let fold = onoise_total.m.xu.xota.xf1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xu.xota.xf2.msky130_fd_pr__pfet_01v8^2
 let sink = onoise_total.m.xu.xota.xs1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xu.xota.xs2.msky130_fd_pr__nfet_01v8^2
 let quad_pct = 100*quad/total

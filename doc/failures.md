@@ -1,0 +1,51 @@
+# Design failures
+
+Each entry is a failure met while the first cut was brought up on the schematic, with its cause and the fix now in the circuit.
+
+## Bias lines at zero volts
+
+The first operating point had every NMOS gate line at 0 V. The IREF port of pf_bias was not connected to the master diode, which sat on its own net. The master diode now takes IREF directly.
+
+## Overdrive reference too high
+
+The first overdrive reference gave a = 0.215 V instead of 0.18 V, because R_A was sized from a 5 uA current that also flowed into the diode node. The tail servo of that version then ran its gate to the rail. R_A was shortened and a matched sink now takes the R_A current out of the diode node.
+
+## Branch current starved by the fold-line copy
+
+The first fold line copied the tail with fingers of 5 um against tail fingers of 10 um, and its diode against fold fingers of a different width. The branch current came out at 3 to 20 uA instead of 40 uA. Every copy now repeats the finger width of the device it mirrors.
+
+## Fold sources out of saturation
+
+At 1.8 V the fold node sat 0.36 V below VDD with 0.33 V of fold overdrive, because the PMOS cascodes had body effect and the cascode gate line was high. The cascodes now sit in their own n-wells on the fold node and the VPC diode is narrower.
+
+## Node 3 inputs left floating
+
+The first ladder netlist wired OTA C and D to nets V3P and V3N that did not reach the outputs, and the DC gain came out at 45 dB. The ladder now names node 3 OUTP and OUTN throughout.
+
+## Common-mode oscillation at 7.5 MHz
+
+The first filter oscillated in common mode at 7.5 MHz with 1 V of swing on the CMC lines, while every single common-mode loop showed 70 degrees or more. The tail was servoed on CR1 against a sense device whose gate sat on VCM, so the tail followed the input common mode up to several MHz, and the fold line lagged the tail through the VPF pole. Each OTA then had up to 330 uS of common-mode transconductance from input to output, more than its own common-mode loop, and the ladder closed a common-mode loop through the other nodes. The servo was replaced by a replica half quad in pf_bias that sets the tail of every slice as a plain mirror, and the OTA common-mode transconductance fell to 27 uS with no rise at high frequency.
+
+## THD of -36 dBc from the top of the output swing
+
+With VCM at 0.67 VDD and the output common mode 40 to 65 mV above VCM, the PMOS cascodes left saturation at the tone peaks. The common-mode loop had too little gain to hold the outputs and the nominal sink current was below the branch current. VCM moved to 0.62 VDD, the sinks were matched to the branch, and the common-mode amplifier gain was doubled. THD went to -48 dBc at tt.
+
+## Replica devices in triode
+
+The first replica half quad had its drains on a PMOS diode at 0.49 V, so the lvt replica devices had 0.1 V across them and the tail came out too small at large V_B. The replica drains now go to VDD and the tail line is built from copies of the replica sinks.
+
+## Passband edge out of reach at ss_hot
+
+At ss_hot the edge reached only 9.1 MHz at code 29 and the row missed by 8.6%. V_B grew only 1.29 times for 1.5 times the I_CF, because the I_CF sink at Q sat with CR2 at 0.12 V and left saturation. The sinks at Q, their replica and the DAC diode are now wide devices with 0.1 V of Vdsat, and the tail was widened to 64 fingers.
+
+## Noise of 328 uV at ff_hot
+
+The first sized filter had 328 uV of input noise at ff_hot against the 300 uV limit, with 38% from the fold sources and 58% from the quads. The quad overdrive was lowered from 0.18 to 0.15 V, which cuts the tail and fold current, and G and every node capacitor were raised by 24% within the power limit. The noise is now 292 uV at ff_hot and the power 3.79 mW at tt, so both margins are small.
+
+## Latch after a wake-up at ss_cold
+
+At ss_cold the wake-up ended with node 1 and node 3 near 0.45 V and node 4 near 1.5 V, and the function bench read 13 dB of gain. Two mechanisms were found. The fold currents came up with the bias while the quads were still off with their inputs near VSS, so the folds drove the outputs high. The fold line now passes through four small devices on the OTA inputs and collapses with the quads. After that fix a second state remained, in which one quad of a slice took the whole tail while its other input sat far from VCM, and the fixed part of the branch sinks kept the node low. The whole sink now follows CMC with 2.5 times its nominal current of range, and the common-mode amplifier is degenerated so that its loop gain stays where it was.
+
+## Fast-charge boost on the VPB line
+
+A booster on the VPB line loaded VNB, which is fed only by IREF, and slowed the whole start-up. The wake-up at ss_cold grew to 1.2 us. VPB has no booster now.
