@@ -16,7 +16,7 @@ sim: ctrl
 	$(SIM) trim --corner tt --samples 0
 	$(SIM) atten --corner tt --samples 0
 	$(PYTHON) scripts/plot_ac.py --file build/signoff/filter.sim.atten/spec/atten/tt/response.txt \
-		--column gain_rel --out doc/response.png --title "Passband at the trimmed code, tt, schematic"
+		--column gain_rel --out doc/response.png --title "Response at the trimmed code, tt, schematic"
 
 # Unit tests of the measurement code, then the whole sign-off
 test: ctrl pytest signoff
