@@ -31,6 +31,15 @@ ip3 0 cmo3 dc 0 ac 0
 vp4 cmc4 cmo4 dc 0 ac 0
 ip4 0 cmo4 dc 0 ac 0
 
+* current kicks for the closed-loop check, one node at a time
+ik1 0 cmo1 dc 0 pulse(0 2u 0.3u 1n 1n 20n 10)
+ik3 0 cmo3 dc 0 pulse(0 2u 1.3u 1n 1n 20n 10)
+ik4 0 cmo4 dc 0 pulse(0 2u 2.3u 1n 1n 20n 10)
+
+* The margin is read at the unity-gain crossing against -180 degrees. Node 4's loop, opened with
+* nodes 1 and 3 closed, has negative gain at low frequency, because the slices' common-mode
+* transconductance couples the three nodes. The Nyquist margin alone cannot tell that case from a
+* loop of the wrong sign, so a kick into each closed loop must also die away, or the node fails.
 .control
 set num_threads=1
 op
@@ -48,17 +57,43 @@ foreach node 1 3 4
   ac dec 40 10k 2G
   alter ip$node acmag = 0
   let ixy = -i(vp$node)
-  let den = {$vplot}.vy + ixy
-  let loop = 1/den - 1
+  let loop = 1/({$vplot}.vy + ixy) - 1
   let mag = abs(loop)
-  let phase = 180/pi*cph(loop)
   let pm = 0
   meas ac fc when mag=1 fall=1
+  let phase = 180/pi*ph(loop)
   meas ac phc find phase at=fc
-  let pm = 180 + phc
-  echo "node $node unity $&fc Hz, margin $&pm deg"
+  let pm = 180 - abs(phc)
+  let dc_gain = real(loop[0])
+  echo "node $node: unity at $&fc Hz, margin $&pm deg, low-frequency gain $&dc_gain"
   if pm < const.worst
     let const.worst = pm
+  end
+end
+
+* Kick each closed loop and require the disturbance to fall below a tenth of its peak.
+tran 1n 3.3u 0 5n
+foreach node 1 3 4
+  if $node = 1
+    set kick = 0.3u
+  end
+  if $node = 3
+    set kick = 1.3u
+  end
+  if $node = 4
+    set kick = 2.3u
+  end
+  meas tran base find v(cmc$node) at=$kick
+  let dev = abs(v(cmc$node) - base)
+  let kick_end = $kick + 0.3u
+  let settle_at = $kick + 0.9u
+  meas tran peak max dev from=$kick to=$&kick_end
+  meas tran rest find dev at=$&settle_at
+  let ratio = rest/peak
+  echo "node $node: kick peak $&peak V, left after 0.9 us $&rest V"
+  if ratio > 0.1
+    echo "node $node: the closed loop does not settle"
+    let const.worst = -180
   end
 end
 echo "pm_deg = $&const.worst"

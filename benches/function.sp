@@ -25,9 +25,10 @@ x1 sp sn outp outn code0 code1 code2 code3 code4 en vdd pf_bench
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(sp) v(sn)
 tran 0.5n 2.5u 0 0.5n
 let vout = v(outp)-v(outn)
+let vsource = v(sp)-v(sn)
 
 * Correlate the last microsecond with each tone.
 let s_low = sin(2*pi*2e6*time)
@@ -42,9 +43,14 @@ meas tran a1 integ p1 from=1.5u to=2.5u
 meas tran a2 integ p2 from=1.5u to=2.5u
 meas tran a3 integ p3 from=1.5u to=2.5u
 meas tran a4 integ p4 from=1.5u to=2.5u
+let p5 = vsource*s_low
+let p6 = vsource*c_low
+meas tran a5 integ p5 from=1.5u to=2.5u
+meas tran a6 integ p6 from=1.5u to=2.5u
 let amp_low = 2*sqrt(a1^2 + a2^2)/1u
 let amp_high = 2*sqrt(a3^2 + a4^2)/1u
-let gain_db = 20*log10(amp_low/0.1)
+let amp_source = 2*sqrt(a5^2 + a6^2)/1u
+let gain_db = 20*log10(amp_low/amp_source)
 let reject_db = 20*log10(amp_low/amp_high)
 echo "gain_db = $&gain_db"
 echo "reject_db = $&reject_db"

@@ -10,7 +10,8 @@ set vsup = "$&supply"
 set fp_mid = 0
 set code = 16
 set fp_best = 0
-set err_best = 1e9
+setplot const
+let err_best = 1e9
 set plan = 16
 set pass = 0
 set low = 16
@@ -44,8 +45,8 @@ repeat 6
     if $pass = 0
       set fp_mid = "$&fedge_mhz"
     end
-    if err < $err_best
-      set err_best = "$&err"
+    if err < const.err_best
+      let const.err_best = err
       set code = $code_try
       set fp_best = "$&fedge_mhz"
     end

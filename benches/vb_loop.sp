@@ -39,6 +39,12 @@ let phase = 180/pi*cph(loop)
 meas ac fc when mag=1 fall=1
 meas ac phc find phase at=fc
 let pm_deg = 180 + phc
+
+* A loop whose gain is negative at low frequency has positive feedback, so it fails.
+if real(loop[0]) < 0
+  echo "loop gain is negative at low frequency"
+  let pm_deg = -180
+end
 let dc_gain_db = db(loop[0])
 echo "pm_deg = $&pm_deg"
 .endc

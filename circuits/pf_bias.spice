@@ -53,9 +53,9 @@ XGB VDD VCM RS2 RS2 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.
 XGBS RS2 VGR VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 
 * replica V_B, as in the slices
-XGIP RS1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XGIP RS1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
 XGRB RS1 QR VSS sky130_fd_pr__res_high_po w=1 l=33.3
-XGIN QR VICN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=7 as=7 pd=50 ps=50
+XGIN QR VICN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=14 as=14 pd=100 ps=100
 
 * loop holding RS2 at QR by the pair-B sink
 XGT GS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -77,11 +77,11 @@ XDTC DT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps
 XTLC VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * I_CF diode for the DAC output, twice the sinks at Q, and the PMOS copy of half of it
-XICD ICF ICF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=14 as=14 pd=100 ps=100
+XICD ICF ICF VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=8 ad=28 as=28 pd=200 ps=200
 XICR ICF PDB VICN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XICC VICN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=7 as=7 pd=50 ps=50
-XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=14 as=14 pd=100 ps=100
+XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
 XIPC VICP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * DAC source line, four cascoded unit stacks of the DAC fed 4 uA, so that code 0 gives 20 unit currents

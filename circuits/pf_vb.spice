@@ -5,9 +5,10 @@
 * V_B = R_B * I_CF / 2, with half of I_CF fed into CR1 and taken out at Q
 * R_B sets 10 MHz at code 14 at tt; res_high_po tracks the DAC reference
 * The sink at Q is wide for 0.1 V of Vdsat, because Q sits with CR2 near 0.2 V at ss_hot.
-XIP CR1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* Both I_CF copies are long, because their output conductance gives the OTA common-mode transconductance.
+XIP CR1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
 XRB CR1 Q VSS sky130_fd_pr__res_high_po w=1 l=33.3
-XIN Q VICN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=7 as=7 pd=50 ps=50
+XIN Q VICN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=14 as=14 pd=100 ps=100
 
 * pass device carries the pair-A current; wide so that it stays strong at small V_B
 XVB CR1 VGI CR2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42 ps=42
