@@ -48,25 +48,25 @@ Every figure below is from the schematic with estimated wire loads, simulated by
 
 | row | bench | limit | tt | worst corner |
 |---|---|---|---|---|
-| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.01 dB | -0.49 dB (ss_hot) |
+| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.02 dB | -0.46 dB (ss_hot) |
 | 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 32.7 dB | 32.5 dB (ss_cold) |
-| passband edge error after trim | trim | at most 4% | 0.54% | 1.96% (ff_cold) |
-| the same over mismatch | trim | at most 4% | 1.2% worst sample | |
-| chosen code | trim | reported | 13 | 2 (ff_cold) to 31 (ss_hot) |
-| untrimmed edge at code 16 | trim | reported | 10.7 MHz | 7.5 (ss_hot) to 15.5 MHz (ff_cold) |
-| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 32.7 dB | 32.0 dB (ss_hot) |
-| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -50.2 dBc | -42.6 dBc (ss_cold) |
-| the same over mismatch | thd | at most -40 dBc | -40.9 dBc worst sample | |
-| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 244 uV | 292 uV (ff_hot) |
-| wake-up | wake | at most 1 us | 0.6 us | 0.6 us |
-| wake-up, stretch | wake | 0.4 us | 0.6 us, missed | |
+| passband edge error after trim | trim | at most 4% | 0.16% | 1.92% (ff_cold) |
+| the same over mismatch | trim | at most 4% | 1.0% worst sample | |
+| chosen code | trim | reported | 13 | 1 (ff_cold) to 31 (ss_hot) |
+| untrimmed edge at code 16 | trim | reported | 10.75 MHz | 7.49 (ss_hot) to 15.52 MHz (ff_cold) |
+| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 32.7 dB | 31.9 dB (ss_hot) |
+| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -49.8 dBc | -42.4 dBc (ss_cold) |
+| the same over mismatch | thd | at most -40 dBc | -40.7 dBc worst sample | |
+| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 243 uV | 291 uV (ff_hot) |
+| wake-up | wake | at most 1 us | 0.6 us | 0.8 us (ss_cold, ss_hot) |
+| wake-up, stretch | wake | 0.4 us | 0.6 us, missed | 0.8 us |
 | powered-down VDD current | standby | at most 5 uA | 0.001 uA | 0.13 uA (ff_hot) |
-| active power | power | at most 4 mW | 3.79 mW | |
-| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 0.77 deg | 0.99 deg (ss_hot) |
-| common-mode loop phase margin | cmfb_loop | at least 45 deg | 70.8 deg | 67.1 deg (ff_hot) |
-| V_B loop phase margin | vb_loop | at least 45 deg | 70.7 deg | 67.4 deg (ss_cold) |
-| start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.0001 mV |
-| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | 0.0001% |
+| active power | power | at most 4 mW | 3.81 mW | |
+| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 0.77 deg | 1.03 deg (ss_hot) |
+| common-mode loop phase margin | cmfb_loop | at least 45 deg | 71.8 deg | 67.7 deg (ff_hot) |
+| V_B loop phase margin | vb_loop | at least 45 deg | 67.0 deg | 61.6 deg (ss_cold) |
+| start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | below 0.001 mV |
+| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | below 0.001% |
 
 The model agreement, logic bench, reset test and flow rows are not built yet and stand in signoff/pending.
 
@@ -79,10 +79,11 @@ One slice on the shared bias, from the review benches (`make review`), schematic
 | input noise 0.1 to 10 MHz, uV | ota_noise | 212 | 149 | 256 | 165 | 285 |
 | quad share of the noise | ota_noise | 56% | 59% | 55% | 58% | 55% |
 | fold-source share of the noise | ota_noise | 40% | 38% | 41% | 37% | 40% |
-| HD3, both inputs at 200 mV peak, dBc | ota_hd3 | -53.6 | -25.6 | -45.3 | -37.8 | -42.8 |
-| least quad overdrive at the peak, mV | ota_hd3 | 42 | 5.6 | 60 | 18 | 75 |
+| HD3, both inputs at 200 mV peak, dBc | ota_hd3 | -53.1 | -25.4 | -45.1 | -37.6 | -42.8 |
+| least quad overdrive at the peak, mV | ota_hd3 | 42 | 7 | 60 | 18 | 76 |
+| pair-A overdrive without signal, mV | ota_hd3 | 151 | 114 | 168 | 128 | 184 |
 
-The whole macro draws 2.11 mA from VDD at tt (power bench, schematic).
+The whole macro draws 2.12 mA from VDD at tt (power bench, schematic).
 
 ## Use
 

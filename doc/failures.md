@@ -40,7 +40,7 @@ At ss_hot the edge reached only 9.1 MHz at code 29 and the row missed by 8.6%. V
 
 ## Noise of 328 uV at ff_hot
 
-The first sized filter had 328 uV of input noise at ff_hot against the 300 uV limit, with 38% from the fold sources and 58% from the quads. The quad overdrive was lowered from 0.18 to 0.15 V, which cuts the tail and fold current, and G and every node capacitor were raised by 24% within the power limit. The noise is now 292 uV at ff_hot and the power 3.79 mW at tt, so both margins are small.
+The first sized filter had 328 uV of input noise at ff_hot against the 300 uV limit, with 38% from the fold sources and 58% from the quads. The quad overdrive was lowered from 0.18 to 0.15 V, which cuts the tail and fold current, and G and every node capacitor were raised by 24% within the power limit. The noise is now 291 uV at ff_hot and the power 3.81 mW at tt, so both margins are small.
 
 ## Latch after a wake-up at ss_cold
 
@@ -49,3 +49,7 @@ At ss_cold the wake-up ended with node 1 and node 3 near 0.45 V and node 4 near 
 ## Fast-charge boost on the VPB line
 
 A booster on the VPB line loaded VNB, which is fed only by IREF, and slowed the whole start-up. The wake-up at ss_cold grew to 1.2 us. VPB has no booster now.
+
+## Fold-line gating at pair-B density
+
+To cut the slice's common-mode transconductance, the gating devices of the fold line were narrowed to pair-B current density, so that the tail copy sat at the tail's own drain voltage. The transconductance fell from 20 to 15 uS, but at ss_cold the copy then left saturation and THD fell to -39.3 dBc. The gating devices are back at 1 um, and the common-mode margin bench checks the coupled loops with a kick instead.
