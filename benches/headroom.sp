@@ -359,105 +359,92 @@ let m = abs(@m.x1.xf.xsup.xbias.xpbs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.
 meas tran pbs_low min m from=1u to=3u
 let pbs_mv = 1000*pbs_low
 echo "pbs_mv = $&pbs_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if pbs_low < margin
+  let margin = pbs_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xnls.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xf.xsup.xbias.xnls.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran nls_low min m from=1u to=3u
 let nls_mv = 1000*nls_low
 echo "nls_mv = $&nls_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if nls_low < margin
+  let margin = nls_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xpcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xf.xsup.xbias.xpcs.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran pcs_low min m from=1u to=3u
 let pcs_mv = 1000*pcs_low
 echo "pcs_mv = $&pcs_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if pcs_low < margin
+  let margin = pcs_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xncs.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xf.xsup.xbias.xncs.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran ncs_low min m from=1u to=3u
 let ncs_mv = 1000*ncs_low
 echo "ncs_mv = $&ncs_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if ncs_low < margin
+  let margin = ncs_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xgas.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xf.xsup.xbias.xgas.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 meas tran gas_low min m from=1u to=3u
 let gas_mv = 1000*gas_low
 echo "gas_mv = $&gas_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if gas_low < margin
+  let margin = gas_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xgbs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xf.xsup.xbias.xgbs.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran gbs_low min m from=1u to=3u
 let gbs_mv = 1000*gbs_low
 echo "gbs_mv = $&gbs_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if gbs_low < margin
+  let margin = gbs_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xgac.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xf.xsup.xbias.xgac.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 meas tran gac_low min m from=1u to=3u
 let gac_mv = 1000*gac_low
 echo "gac_mv = $&gac_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if gac_low < margin
+  let margin = gac_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xgbc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xf.xsup.xbias.xgbc.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran gbc_low min m from=1u to=3u
 let gbc_mv = 1000*gbc_low
 echo "gbc_mv = $&gbc_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if gbc_low < margin
+  let margin = gbc_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xdtm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xf.xsup.xbias.xdtm.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran dtm_low min m from=1u to=3u
 let dtm_mv = 1000*dtm_low
 echo "dtm_mv = $&dtm_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if dtm_low < margin
+  let margin = dtm_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xips.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xf.xsup.xbias.xips.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran ips_low min m from=1u to=3u
 let ips_mv = 1000*ips_low
 echo "ips_mv = $&ips_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if ips_low < margin
+  let margin = ips_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xrq.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.x1.xf.xsup.xbias.xrq.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 meas tran rq_low min m from=1u to=3u
 let rq_mv = 1000*rq_low
 echo "rq_mv = $&rq_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if rq_low < margin
+  let margin = rq_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xgip.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xf.xsup.xbias.xgip.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran gip_low min m from=1u to=3u
 let gip_mv = 1000*gip_low
 echo "gip_mv = $&gip_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if gip_low < margin
+  let margin = gip_low
 end
 let m = abs(@m.x1.xf.xsup.xbias.xgin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xf.xsup.xbias.xgin.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran gin_low min m from=1u to=3u
 let gin_mv = 1000*gin_low
 echo "gin_mv = $&gin_mv"
-meas tran low min m from=1u to=3u
-if low < margin
-  let margin = low
+if gin_low < margin
+  let margin = gin_low
 end
 let bias_margin_mv = 1000*margin
 echo "bias_margin_mv = $&bias_margin_mv"
