@@ -49,6 +49,11 @@ repeat 6
       let const.err_best = err
       set code = $code_try
       set fp_best = "$&fedge_mhz"
+      set best_level0 = "$&level0"
+      set best_level1 = "$&level1"
+      set best_level2 = "$&level2"
+      set best_level3 = "$&level3"
+      set best_level4 = "$&level4"
     end
   end
   set plan = ( )
@@ -85,16 +90,10 @@ repeat 6
 end
 
 * Leave the bench at the chosen code.
-let code_value = $code
-let level0 = $vsup*(code_value - 2*floor(code_value/2))
-let level1 = $vsup*(floor(code_value/2) - 2*floor(code_value/4))
-let level2 = $vsup*(floor(code_value/4) - 2*floor(code_value/8))
-let level3 = $vsup*(floor(code_value/8) - 2*floor(code_value/16))
-let level4 = $vsup*floor(code_value/16)
-alter vc0 dc = $&level0
-alter vc1 dc = $&level1
-alter vc2 dc = $&level2
-alter vc3 dc = $&level3
-alter vc4 dc = $&level4
+alter vc0 dc = $best_level0
+alter vc1 dc = $best_level1
+alter vc2 dc = $best_level2
+alter vc3 dc = $best_level3
+alter vc4 dc = $best_level4
 echo "trim: chose code $code, edge $fp_best MHz"
 .endc

@@ -263,23 +263,27 @@ def test_vb_loop_below_unity(tmp_path):
     assert re.search(r"^Error: measure\s+fc", output, re.M)
 
 
-def test_cmfb_loop_worst(tmp_path):
-    # Give each probe its own second pole and put the worst margin in the middle.
-    second_poles = {1: 0.1e-12, 3: 0.3183e-12, 4: 0.05e-12}
+def cmfb_loop_deck(title, loops, flipped=None):
     instances = [
-        loop_instance(f"xloop{node}", f"cmo{node}", f"cmc{node}", sign=1, **dict(LOOP, c2=c2))
-        for node, c2 in second_poles.items()
+        loop_instance(f"xloop{node}", f"cmo{node}", f"cmc{node}", sign=-1 if node == flipped else 1, **values)
+        for node, values in loops.items()
     ]
-    margins = {node: loop_margin(**dict(LOOP, c2=c2)) for node, c2 in second_poles.items()}
-    text = finish("\n".join([
-        "Loop probes on three ideal two-pole loops",
+    return finish("\n".join([
+        title,
         ".include $ROOT/tests/cases/deck_loop_pair.inc",
         *instances,
         *probe_lines("cmfb_loop.sp", r"([vi]p|ik)\d "),
         control_block("cmfb_loop.sp"),
         ".end",
     ]))
-    returncode, output = run_deck(text, tmp_path)
+
+
+def test_cmfb_loop_worst(tmp_path):
+    # Give each probe its own second pole and put the worst margin in the middle.
+    second_poles = {1: 0.1e-12, 3: 0.3183e-12, 4: 0.05e-12}
+    margins = {node: loop_margin(**dict(LOOP, c2=c2)) for node, c2 in second_poles.items()}
+    loops = {node: dict(LOOP, c2=c2) for node, c2 in second_poles.items()}
+    returncode, output = run_deck(cmfb_loop_deck("Loop probes on three ideal two-pole loops", loops), tmp_path)
     assert returncode == 0
     assert "Error" not in output
 
@@ -293,18 +297,8 @@ def test_cmfb_loop_worst(tmp_path):
 
 def test_cmfb_loop_wrong_sign(tmp_path):
     # Flip the feedback of node 3; the kick must grow and fail the row.
-    instances = [
-        loop_instance(f"xloop{node}", f"cmo{node}", f"cmc{node}", sign=-1 if node == 3 else 1, **LOOP)
-        for node in (1, 3, 4)
-    ]
-    text = finish("\n".join([
-        "Loop probes with one loop of the wrong sign",
-        ".include $ROOT/tests/cases/deck_loop_pair.inc",
-        *instances,
-        *probe_lines("cmfb_loop.sp", r"([vi]p|ik)\d "),
-        control_block("cmfb_loop.sp"),
-        ".end",
-    ]))
-    returncode, output = run_deck(text, tmp_path)
+    loops = {node: LOOP for node in (1, 3, 4)}
+    returncode, output = run_deck(
+        cmfb_loop_deck("Loop probes with one loop of the wrong sign", loops, flipped=3), tmp_path)
     assert "node 3: the closed loop does not settle" in output
     assert figure(output, "pm_deg") == -180

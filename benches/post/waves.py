@@ -45,24 +45,23 @@ class Table:
 
 
 # Argument types
-def positive_float(text):
+def _finite_float(text, allow_zero):
     try:
         value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a number: {text}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise argparse.ArgumentTypeError(f"must be a positive number: {text}")
+    if not math.isfinite(value) or value < 0 or (value == 0 and not allow_zero):
+        rule = "must not be negative" if allow_zero else "must be a positive number"
+        raise argparse.ArgumentTypeError(f"{rule}: {text}")
     return value
+
+
+def positive_float(text):
+    return _finite_float(text, allow_zero=False)
 
 
 def non_negative_float(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a number: {text}") from None
-    if not math.isfinite(value) or value < 0:
-        raise argparse.ArgumentTypeError(f"must not be negative: {text}")
-    return value
+    return _finite_float(text, allow_zero=True)
 
 
 def positive_int(text):
