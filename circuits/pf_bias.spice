@@ -1,6 +1,6 @@
 * Bias distribution with power-down clamps
 
-.subckt pf_bias IREF ICF PD PDB VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VDD VSS
+.subckt pf_bias IREF ICF PD PDB VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VGRO VGRI VPAO VPAI VDD VSS
 
 * IREF master, four 2.5 uA units; it keeps its current in power-down
 XM IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
@@ -37,11 +37,11 @@ XRS GQ VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=27.5
 XRK EG VNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XRP EG EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XRQ VPA GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XRD VPA VPA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
-XRM EG VPA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XRQ VPAO GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XRD VPAO VPAO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XRM EG VPAI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XRU EG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XRC VPA PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XRC VPAO PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XREC EG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * replica half quad: pair-A device at overdrive a on RS1, pair-B device V_B lower on RS2
@@ -50,7 +50,7 @@ XREC EG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 
 XGA VDD VCM RS1 RS1 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
 XGAS RS1 EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
 XGB VDD VCM RS2 RS2 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XGBS RS2 VGR VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
+XGBS RS2 VGRI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 
 * replica V_B, as in the slices
 XGIP RS1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
@@ -59,17 +59,17 @@ XGIN QR VICN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=14 as=14 pd=100 ps
 
 * loop holding RS2 at QR by the pair-B sink
 XGT GS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XG1 VGR QR GS GS sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
+XG1 VGRO QR GS GS sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XG2 GD RS2 GS GS sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XGL1 GD GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XGL2 VGR GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XGC VGR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XGRC VGR PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XGL2 VGRO GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XGC VGRO VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XGRC VGRO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * tail line: copies of both replica sinks, times 1.08, into four fingers of the tail
 * The quads are 4.32 times the replica devices, so the slice tail of 64 fingers is 17.3 replica currents.
 XGAC DT EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XGBC DT VGR VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
+XGBC DT VGRI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 XDT DT DT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 nf=2 ad=2.5 as=2.5 pd=18 ps=18
 XTD VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
