@@ -48,7 +48,12 @@ CWC4 CMC4 VSS {cw_signal}
 * control logic, DAC and bias
 XCTRL EN CODE0 CODE1 CODE2 CODE3 CODE4 D0 D1 D2 D3 D4 DB0 DB1 DB2 DB3 DB4 PD PDB VDD VSS pf_ctrl
 XDAC D0 D1 D2 D3 D4 DB0 DB1 DB2 DB3 DB4 PD VPBD VPCD ICF VDD VSS pf_dac
-XBIAS IREF ICF PD PDB VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VDD VSS pf_bias
+XBIAS IREF ICF PD PDB VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VGRO VGRI VPAO VPAI VDD VSS pf_bias
+
+* close the replica loop and the overdrive reference loop
+* The ties are zero-volt sources because bias_loop uses them as its probes. Treat them as shorts in LVS.
+VGRT VGRI VGRO 0
+VPAT VPAI VPAO 0
 
 * wire loads
 CWVCM VCM VSS {cw_bias}
