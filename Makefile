@@ -1,17 +1,33 @@
 # Phaseflat channel filter
 
-PYTHON ?= python3
 CONFIG := signoff/filter.toml
 SIM := signoff sim $(CONFIG)
+VENV := .venv
+VENV_STAMP := $(VENV)/built
+
+# Put the project venv first, so that the post scripts that signoff starts as python3 use it too.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all sim test pytest signoff review clean
+.PHONY: all venv sim test pytest signoff review clean
 
 all: ctrl
 
+# Python packages of the measurement scripts and plots
+venv: $(VENV_STAMP)
+
+# Remove any half-built venv first, so that python3 below is the host's interpreter.
+$(VENV_STAMP):
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --no-cache-dir -q numpy scipy matplotlib pytest
+	touch $@
+
 # Typical function and AC benches, and the response plots
-sim: ctrl
+sim: ctrl venv
 	$(SIM) function --corner tt --samples 0
 	$(SIM) trim --corner tt --samples 0
 	$(SIM) atten --corner tt --samples 0
@@ -19,16 +35,16 @@ sim: ctrl
 		--column gain_rel --out doc/response.png --title "Response at the trimmed code, tt, schematic"
 
 # Unit tests of the measurement code, then the whole sign-off
-test: ctrl pytest signoff
+test: venv ctrl pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl venv
 	signoff run $(CONFIG)
 
 # Design-review benches at the corners that the review names
-review: ctrl
+review: ctrl venv
 	$(SIM) ota_hd3 --schematic --samples 0
 	$(SIM) ota_noise --schematic --samples 0
 	$(SIM) headroom --schematic --corner ss_hot --samples 0

@@ -87,10 +87,11 @@ The whole macro draws 2.12 mA from VDD at tt (power bench, schematic).
 
 ## Use
 
-You need the sign-off command `signoff`, ngspice, Yosys with read_slang, and the sky130A kit under $PDK_ROOT. Python 3.11 with numpy, scipy, matplotlib and pytest runs the measurement scripts and the plots; `.ci/run` installs them in a venv.
+You need the sign-off command `signoff`, ngspice, Yosys with read_slang, the sky130A kit under $PDK_ROOT, and Python 3.11 with its venv module. The first `make sim` or `make test` creates a venv in .venv and installs numpy, scipy, matplotlib and pytest into it. Every Python step of the Makefile runs in that venv, including the post scripts of the benches that `signoff` starts from it. When you run `signoff sim` by hand, put .venv/bin first in your PATH. Delete .venv to build it again.
 
 | command | what it does |
 |---|---|
+| `make venv` | creates the Python venv alone |
 | `make sim` | synthesises pf_ctrl, runs the typical function, trim and AC benches, and writes doc/response.png |
 | `make test` | runs the pytest tests, then `signoff run signoff/filter.toml` over every corner and the mismatch samples |
 | `make review` | runs the design-review benches of doc/design_review.rst |
