@@ -87,6 +87,15 @@ def test_thd_second_and_third(tmp_path, capsys):
     assert result["hd3"] == pytest.approx(-40.0, abs=0.1)
 
 
+def test_thd_second_apart_from_third(tmp_path, capsys):
+    # HD2 at -30 dBc and HD3 at -46 dBc, so a swap of the two names shows.
+    make_thd(tmp_path, [(1, 0.5, 0.0), (2, 0.5 * 10 ** (-30 / 20), 0.3), (3, 0.5 * 10 ** (-46 / 20), 0.0)])
+    assert run_thd(tmp_path, ["--f0", "2e6", "--hd2-name", "hd2", "--hd3-name", "hd3"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["hd2"] == pytest.approx(-30.0, abs=0.1)
+    assert result["hd3"] == pytest.approx(-46.0, abs=0.1)
+
+
 def test_thd_uneven_grid(tmp_path, capsys):
     make_thd(tmp_path, [(1, 1.0, 0.0), (3, 0.01, 0.4)], time=uneven_time(8 / F_THD, 8 * 150))
     assert run_thd(tmp_path, ["--f0", "2e6"]) == 0
@@ -141,19 +150,46 @@ def run_wake(tmp_path, capsys, extra=()):
 
 
 def test_wake_amplitude_sets_time(tmp_path, capsys):
-    # The envelope is within 5 % from 3 tau = 449 ns, inside the third period.
+    # A window's amplitude is the mean envelope at its last two peaks, which fall every 100 ns
+    # from 50 ns. The mean of exp(-q / 150 ns) and exp(-(q - 100 ns) / 150 ns) is under 5 % from
+    # q = 508 ns, so the first good window ends on the peak at 550 ns.
     write_wake(tmp_path, 150e-9, lambda after: 0.9 + 0.1 * np.exp(-after / 20e-9))
     code, result = run_wake(tmp_path, capsys)
     assert code == 0
-    assert result["t_us"] == pytest.approx(0.6, abs=0.05)
+    assert result["t_us"] == pytest.approx(0.55, abs=0.015)
+
+
+def test_wake_common_mode_step_to_one_step(tmp_path, capsys):
+    # The common mode drops by 100 mV at 513 ns. A window's mean is within 20 mV once at most a
+    # fifth of it lies before the step, so the first good window starts at 473 ns rounded up to
+    # the 10 ns grid, 480 ns, and ends at 680 ns. Whole periods would give 800 ns.
+    write_wake(tmp_path, 1e-9, lambda after: np.where(after < 513e-9, 1.0, 0.9))
+    code, result = run_wake(tmp_path, capsys)
+    assert code == 0
+    assert result["t_us"] == pytest.approx(0.68, abs=0.005)
+
+
+def test_wake_coarser_step(tmp_path, capsys):
+    # The same step on a 50 ns grid: 473 ns rounds up to 500 ns, so the window ends at 700 ns.
+    write_wake(tmp_path, 1e-9, lambda after: np.where(after < 513e-9, 1.0, 0.9))
+    code, result = run_wake(tmp_path, capsys, ["--step", "50e-9"])
+    assert code == 0
+    assert result["t_us"] == pytest.approx(0.70, abs=0.005)
+
+
+def test_wake_step_longer_than_a_period():
+    with pytest.raises(SystemExit) as exit_info:
+        wake.main(["--t-enable", "100e-9", "--f0", "5e6", "--step", "300e-9"])
+    assert exit_info.value.code != 0
 
 
 def test_wake_late_common_mode_sets_time(tmp_path, capsys):
-    # The period means of 0.1 V * exp(-t / 400 ns) fall under 20 mV in the fourth period.
+    # The mean of 0.1 V * exp(-t / 400 ns) over a window from s is 78.7 mV * exp(-s / 400 ns),
+    # under 20 mV from s = 548 ns; the window from 550 ns ends at 750 ns.
     write_wake(tmp_path, 150e-9, lambda after: 0.9 - 0.1 * np.exp(-after / 400e-9))
     code, result = run_wake(tmp_path, capsys, ["--name", "t_wake"])
     assert code == 0
-    assert result["t_wake"] == pytest.approx(0.8, abs=0.05)
+    assert result["t_wake"] == pytest.approx(0.75, abs=0.011)
 
 
 def test_wake_never_settles(tmp_path, capsys):
@@ -175,7 +211,7 @@ def test_wake_help_defines_the_figure(capsys):
         wake.main(["--help"])
     assert exit_info.value.code == 0
     text = " ".join(capsys.readouterr().out.split())
-    assert "end of the first period" in text
+    assert "end of the first window" in text
     assert "99 us" in text
 
 

@@ -24,7 +24,8 @@ table. The last CYCLES whole periods of F0 before the end of the record are
 resampled uniformly, the mean is removed and the exact DFT bins of that
 coherent record (rectangular window) give the fundamental and harmonics
 2 to HARMONICS. THD is 10*log10(harmonic power / fundamental power) in dBc.
-HD3 is the third harmonic against the fundamental in dBc and the amplitude is
+HD2 and HD3 are the second and third harmonics against the fundamental in dBc
+and the amplitude is
 the fundamental's peak in mV.
 
 If the fundamental is below {MIN_TONE * 1e3:g} mV peak, no tone was found and THD and
@@ -44,6 +45,7 @@ def parse_args(argv):
                         help="highest harmonic counted (default: %(default)s)")
     parser.add_argument("--name", type=waves.figure_name, default="thd_dbc",
                         help="figure name for THD (default: %(default)s)")
+    parser.add_argument("--hd2-name", type=waves.figure_name, help="also print HD2 in dBc under this name")
     parser.add_argument("--hd3-name", type=waves.figure_name, help="also print HD3 in dBc under this name")
     parser.add_argument("--amp-name", type=waves.figure_name,
                         help="also print the fundamental peak amplitude in mV under this name")
@@ -84,15 +86,18 @@ def measure(args):
     waves.note(TOOL, f"fundamental {fundamental * 1e3:.4g} mV peak")
     if fundamental < MIN_TONE:
         waves.note(TOOL, f"no tone at {args.f0:g} Hz, printing {NO_TONE_DBC:g} dBc")
-        thd = hd3 = NO_TONE_DBC
+        thd = hd2 = hd3 = NO_TONE_DBC
     else:
         harmonic_power = np.sum(amplitude[1:args.harmonics] ** 2)
         thd = 10 * math.log10(max(harmonic_power / fundamental ** 2, FLOOR_RATIO))
+        hd2 = 10 * math.log10(max((amplitude[1] / fundamental) ** 2, FLOOR_RATIO))
         hd3 = 10 * math.log10(max((amplitude[2] / fundamental) ** 2, FLOOR_RATIO))
         for order, value in enumerate(amplitude[1:args.harmonics], start=2):
             waves.note(TOOL, f"HD{order} {value * 1e3:.4g} mV")
 
     figures = [(args.name, thd)]
+    if args.hd2_name:
+        figures.append((args.hd2_name, hd2))
     if args.hd3_name:
         figures.append((args.hd3_name, hd3))
     if args.amp_name:

@@ -204,12 +204,16 @@ def last_periods_start(time, f0, cycles, path):
 
 def resample(time, values, start, stop, count):
     """Cubic Hermite resampling onto count uniform points from start, stop excluded."""
+    return interpolate(time, values, start + (stop - start) * np.arange(count) / count)
+
+
+def interpolate(time, values, grid):
+    """Cubic Hermite interpolation of the samples at the times in grid."""
     keep = np.append(np.diff(time) > 0, True)
     time = time[keep]
     values = values[keep]
     if time.size < 3:
         raise WaveError(f"{time.size} distinct time points, at least 3 are needed")
-    grid = start + (stop - start) * np.arange(count) / count
     grid = np.clip(grid, time[0], time[-1])
 
     step = np.diff(time)
@@ -241,3 +245,10 @@ def periods(time, values, start, f0, cycles, path, points=POINTS_PER_PERIOD):
         raise WaveError(f"{path}: {found} samples in {cycles} periods, at least {needed} are "
                         "needed (lower the deck's maximum time step)")
     return resample(time, values, start, stop, cycles * points).reshape(cycles, points)
+
+
+def windows(time, values, starts, f0, points=POINTS_PER_PERIOD):
+    """Return one period from each start as rows of points uniform samples."""
+    starts = np.asarray(starts, dtype=float)
+    grid = starts[:, None] + np.arange(points) / (points * f0)
+    return interpolate(time, values, grid.ravel()).reshape(starts.size, points)
