@@ -58,7 +58,7 @@ repeat 6
   end
   set plan = ( )
   if $pass = 0
-    let predicted = floor((20 + 16)*10/$fp_mid - 20 + 0.5)
+    let predicted = floor((12 + 16)*10/$fp_mid - 12 + 0.5)
     if predicted < 1
       let predicted = 1
     end

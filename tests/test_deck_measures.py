@@ -99,8 +99,11 @@ def ladder_gain_db(frequency, conductance, cap, c1, l2, c2, c3):
     return 20 * np.log10(abs(np.linalg.solve(nodal, [conductance, 0, 0])[2]))
 
 
+ALWAYS_ON = 12  # DAC units that conduct at every code
+
+
 def ladder_edge_mhz(code, unit, fixed):
-    conductance = (20 + code) * unit + fixed
+    conductance = (ALWAYS_ON + code) * unit + fixed
 
     def relative(frequency):
         return ladder_gain_db(frequency, conductance, **LADDER) - reference + 0.25
@@ -157,13 +160,13 @@ def with_readback(text):
 
 
 @pytest.mark.parametrize("unit, fixed, side", [
-    (2.21e-6, 22.1e-6, "above"),
-    (3.56e-6, 35.6e-6, "below"),
+    (2.5e-6, 37.5e-6, "above"),
+    (3.0e-6, 60e-6, "below"),
 ], ids=["above", "below"])
 def test_trim_search(tmp_path, unit, fixed, side):
     edges = [ladder_edge_mhz(code, unit, fixed) for code in range(32)]
     best = min(range(32), key=lambda code: abs(edges[code] - 10))
-    predicted = math.floor(36 * 10 / edges[16] - 20 + 0.5)
+    predicted = math.floor((ALWAYS_ON + 16) * 10 / edges[16] - ALWAYS_ON + 0.5)
 
     # Check that the case needs steps past the prediction and its neighbours
     if side == "above":

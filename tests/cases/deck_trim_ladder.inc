@@ -1,12 +1,12 @@
 * Code-tuned third-order elliptic ladder
 
 * Simulate the doubly terminated LC ladder with transconductors of one value, set
-* by the code as (20 + code) units plus a fixed part. The response then scales with
+* by the code as (12 + code) units plus a fixed part. The response then scales with
 * that value, and the trim prediction is off whenever the fixed part is not zero.
 .subckt deck_ladder sp sn outp outn code0 code1 code2 code3 code4 vdd
 + unit=2e-6 fixed=0 cap=1e-12 c1=1 l2=1 c2=0 c3=1
 bcode code 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4))/v(vdd)
-bgm gm 0 v = (20 + v(code))*unit + fixed
+bgm gm 0 v = (12 + v(code))*unit + fixed
 
 * terminations
 bin 0 n1 i = v(gm)*(v(sp) - v(sn) - v(n1))
