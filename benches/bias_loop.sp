@@ -12,7 +12,7 @@ vc3 code3 0 0
 vc4 code4 0 {vdd}
 
 * input from 200 ohm per side at VCM
-vcm cm 0 {0.62*vdd}
+vcm cm 0 {0.58*vdd}
 rsp cm inp 200
 rsn cm inn 200
 

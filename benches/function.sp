@@ -13,7 +13,7 @@ ven en 0 pwl(0 0 100n 0 101n {vdd})
 
 * two tones of 100 mV peak differential at VCM
 .param tone=0.1
-vcm cm 0 {0.62*vdd}
+vcm cm 0 {0.58*vdd}
 vd vd 0 dc 0 sin(0 {tone} 2Meg) 
 vh vh vd sin(0 {tone} 50Meg)
 ep sp cm vh 0 0.5

@@ -10,7 +10,7 @@ vc3 code3 0 0
 vc4 code4 0 {vdd}
 
 * differential input at VCM
-vcm cm 0 {0.62*vdd}
+vcm cm 0 {0.58*vdd}
 vd vd 0 dc 0 ac 1
 ep sp cm vd 0 0.5
 en sn cm vd 0 -0.5

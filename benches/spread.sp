@@ -10,7 +10,7 @@ vc3 code3 0 0
 vc4 code4 0 {vdd}
 
 * tone of 200 mV peak differential at VCM
-vcm cm 0 {0.62*vdd}
+vcm cm 0 {0.58*vdd}
 vd vd 0 dc 0 ac 1 sin(0 0.2 2Meg)
 ep sp cm vd 0 0.5
 en sn cm vd 0 -0.5

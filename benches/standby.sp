@@ -10,7 +10,7 @@ vc4 code4 0 pwl(0 0 10n 0 11n {vdd})
 ven en 0 0
 
 * input held at VCM
-vcm cm 0 {0.62*vdd}
+vcm cm 0 {0.58*vdd}
 vd vd 0 0
 ep sp cm vd 0 0.5
 en sn cm vd 0 -0.5

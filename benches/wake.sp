@@ -10,7 +10,7 @@ vc4 code4 0 pwl(0 0 10n 0 11n {vdd})
 ven en 0 pwl(0 0 100n 0 101n {vdd})
 
 * tone of 100 mV peak differential at VCM, present before the edge
-vcm cm 0 {0.62*vdd}
+vcm cm 0 {0.58*vdd}
 vd vd 0 dc 0 sin(0 0.1 5Meg)
 ep sp cm vd 0 0.5
 en sn cm vd 0 -0.5

@@ -19,23 +19,36 @@ XNLS VNL VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XNLD VNL VNL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
 XNLC VNL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* VPC line, fold cascode gate 1.45 V below VDD
-* The diode is short and narrow so that its overdrive covers the fold source and cascode together.
-XPCS VPC VNL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
-XPCD VPC VPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.25 as=0.25 pd=2.3 ps=2.3
+* VPC line, fold cascode gate a diode and a resistor drop below VDD
+* The line carries 16 uA, so that it takes back within 100 ns the charge that the cascode gates
+* couple in when the fold sources start after a wake-up; at 8 uA the outputs started 0.2 us later.
+XPCS VPC VNL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.3 as=9.3 pd=70 ps=70
+XPCD PCA PCA VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=84 ps=84
+XPCR PCA VPC VSS sky130_fd_pr__res_high_po w=2 l=76
 XPCC VPC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * VNC line, NMOS cascode replica on 0.6 V of res_high_po
 XNCS VNC VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XNCD VNC VNC NCR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XNCR NCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
+XNCR NCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=46
 XNCC VNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* current of the overdrive reference, V_GS/R_X: a flat 10 uA less the current of a diode that
+* shares it with R_X, made once in XDX and copied to both ends of R_A
+XCF CD VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XCD CD CD VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23 as=23 pd=170 ps=170
+XCR CD VSS VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XCS CX CD VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23 as=23 pd=170 ps=170
+XCF2 CX VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XDX CX CX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XDX2 CP CX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XCP CP CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * overdrive reference: equal lvt devices whose gates differ by a = R_A * 5 uA
 * With I_q = 4 I_p the overdrive of XRP equals a, and EG sinks I_a = k a^2.
-XRS GQ VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=27.5
-XRK EG VNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XRS GQ CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=62
+XRK EG CX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XRP EG EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
 XRQ VPAO GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
 XRD VPAO VPAO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
@@ -54,7 +67,7 @@ XGBS RS2 VGRI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 
 
 * replica V_B, as in the slices
 XGIP RS1 VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
-XGRB RS1 QR VSS sky130_fd_pr__res_high_po w=1 l=33.3
+XGRB RS1 QR VSS sky130_fd_pr__res_high_po w=1 l=37.2
 XGIN QR VICN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=14 as=14 pd=100 ps=100
 
 * loop holding RS2 at QR by the pair-B sink
@@ -66,13 +79,15 @@ XGL2 VGRO GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4
 XGC VGRO VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XGRC VGRO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* tail line: copies of both replica sinks, times 1.08, into four fingers of the tail
-* The quads are 4.32 times the replica devices, so the slice tail of 64 fingers is 17.3 replica currents.
+* tail line: copies of both replica sinks, times 1.1, into four fingers of the tail
+* The quads are 5.4 times the replica devices, so the slice tail of 80 fingers is 22 replica currents.
 XGAC DT EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XGBC DT VGRI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
+XGBC DK VGRI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 XDT DT DT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
-XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 nf=2 ad=2.5 as=2.5 pd=18 ps=18
-XTD VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
+XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=1 nf=2 ad=2.6 as=2.6 pd=19 ps=19
+XDK DT VNL DK VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23 as=23 pd=166 ps=166
+XTD TDK VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
+XTDK VTAIL VNL TDK VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23 as=23 pd=166 ps=166
 XDTC DT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XTLC VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
@@ -84,7 +99,7 @@ XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=14 as=14 pd=100 
 XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
 XIPC VICP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* DAC source line, four cascoded unit stacks of the DAC fed 4 uA, so that code 0 gives 20 unit currents
+* DAC source line, four cascoded unit stacks of the DAC fed 4 uA, so that code 0 gives 12 unit currents
 XDBS VPBD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8
 XDB1 DBM1 VPBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XDC1 VPBD VPCD DBM1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -122,25 +137,26 @@ XNLDB BNL2 VNL VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=18.6 as=18.6 pd
 XNLD2 VNL FC BNL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XPCSB BPC1 VNL VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=18.6 as=18.6 pd=140 ps=140
 XPCS2 VPC FC BPC1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XPCDB BPC2 VPC VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XPCDB BPCA BPCA VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23 as=23 pd=170 ps=170
+XPCRB BPCA BPC2 VSS sky130_fd_pr__res_high_po w=1 l=19
 XPCD2 VPC FCB BPC2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XNCSB BNC1 VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
 XNCS2 VNC FCB BNC1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XNCDB BNC2 VNC BNCR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.6 as=4.6 pd=35 ps=35
 XNCD2 VNC FC BNC2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XNCR1 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
-XNCR2 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
-XNCR3 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
-XNCR4 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66
+XNCR1 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=46
+XNCR2 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=46
+XNCR3 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=46
+XNCR4 BNCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=46
 XTLSB BTL1 DT VDD VDD sky130_fd_pr__pfet_01v8 w=34.4 l=1 nf=8 ad=10 as=10 pd=75 ps=75
 XTLS2 VTAIL FCB BTL1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XTDB BTL2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23 as=23 pd=170 ps=170
 XTD2 VTAIL FC BTL2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
-* VCM at 0.62 VDD from res_high_po, cut in power-down
-* Set low for the top of the output swing; CR2 keeps 0.17 V at ss_hot.
-XVT VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=213
-XVB VCM VCB VSS sky130_fd_pr__res_high_po w=1 l=351
+* VCM at 0.58 VDD from res_high_po, cut in power-down
+* Set low for the PMOS cascodes at the top of the output swing at ss_hot.
+XVT VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=236.9
+XVB VCM VCB VSS sky130_fd_pr__res_high_po w=1 l=327.1
 XVS VCB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XVC VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -53,3 +53,23 @@ A booster on the VPB line loaded VNB, which is fed only by IREF, and slowed the 
 ## Fold-line gating at pair-B density
 
 To cut the slice's common-mode transconductance, the gating devices of the fold line were narrowed to pair-B current density, so that the tail copy sat at the tail's own drain voltage. The transconductance fell from 20 to 15 uS, but at ss_cold the copy then left saturation and THD fell to -39.3 dBc. The gating devices are back at 1 um, and the common-mode margin bench checks the coupled loops with a kick instead.
+
+## Simulation options lost in hand reruns
+
+A run folder rerun by hand with plain ngspice gave operating points that differed from the sign-off run. The sign-off run reads a .spiceinit with `ngbehavior=hsa`, which the kit's models need, and the rerun had none. Hand reruns now copy that file with the netlist.
+
+## Branch current below the signal current
+
+With the branch current cut to 32 uA to save power, THD at ss_hot fell to -28 dBc, because the signal current at the 2 MHz tone peak is about 25 uA and the sinks left saturation. The branch current stays at 40 uA or more.
+
+## Tail without headroom at VCM 0.58 VDD
+
+VCM was lowered from 0.62 to 0.58 VDD for the PMOS cascodes at ss_hot. With quads of 4.1 um, CR2 then fell to 0.10 V at ss_cold and the tail left saturation. The quads are now 5.13 um wide and the tail has 80 fingers.
+
+## V_B loop margin of 11 degrees
+
+Enlarging the V_B amplifier pair to 16/1 um and its mirror to 4/2 um for a lower offset added a pole at the mirror, and the V_B loop phase margin fell to 11 degrees. The compensation capacitor at VGO is now 10 by 10 um, which gives 64 degrees.
+
+## Wake-up of 1.62 us from the VPC line
+
+Fold sources of 160/2 um, tried for a lower fold offset, quadrupled the gate capacitance on VPF, and with the wide-swing fold diode the fold gate took until 0.6 us to settle. When the folds started, their drains coupled the cascode gate line VPC up to 2.08 V through the cascodes' gate capacitance. The 8 uA VPC line then needed 0.3 us to pull it back, the cascodes stayed off, and the outputs sat at 0 V. The wake-up at ff_cold was 1.62 us. The fold sources are back at 80/1 um and the VPC line carries 16 uA, which gives 0.77 us at ff_cold.
