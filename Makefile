@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all venv sim test pytest signoff review clean
+.PHONY: all venv sim test pytest signoff review clean layout-ota
 
 all: ctrl
 
@@ -54,3 +54,10 @@ review: ctrl venv
 
 clean:
 	rm -rf build
+
+# Layout of the OTA, drawn by the kit's device generators in batch Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-ota:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_ota.tcl
