@@ -1,6 +1,6 @@
 # Layout of pf_ota
 
-# Paint helpers, all in um
+# Paint in um
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -38,7 +38,7 @@ proc port {name layer x y} {
     label $name c $layer
 }
 
-# Device placement by the kit generators
+# Place a device from the kit generator
 # Each device is drawn into its own cell, centred on the origin, and placed at (x, y).
 proc device {name type x y params} {
     global dev
@@ -57,7 +57,7 @@ proc par {name key} {
     return [dict get $dev($name) $key]
 }
 
-# Stripe k (source or drain) and finger j of a device
+# Find stripe k (source or drain) and finger j of a device
 proc sx {name k} {
     set p [expr {[par $name l] + 0.29}]
     return [expr {[par $name x] + ($k - [par $name nf] / 2.0) * $p}]
@@ -68,28 +68,30 @@ proc fx {name j} {
     return [expr {[par $name x] + ($j + 0.5 - [par $name nf] / 2.0) * $p}]
 }
 
-# Guard ring side, -1 left or 1 right
+# Find a guard ring side, -1 left or 1 right
 proc ringx {name side} {
     set p [expr {[par $name l] + 0.29}]
     return [expr {[par $name x] + $side * ([par $name nf] / 2.0 * $p + 0.57)}]
 }
 
-# Centre of the gate contact row, 1 top or -1 bottom
+# Find the gate contact row, 1 top or -1 bottom
 proc pady {name side} {
     return [expr {[par $name y] + $side * ([par $name w] / 2.0 + 0.275)}]
 }
 
-# Via spot on a gate contact, moved off the stripes
+# Move a gate via off the stripes
 proc gvia {name side} {
     return [expr {[pady $name $side] + $side * 0.08}]
 }
 
 # Join the gate contacts of a row of fingers
+# The bar is made tall enough to hold a via, so that no notch is left beside the contacts.
 proc gatebar {name side {j1 0} {j2 ""}} {
     if {$j2 eq ""} {set j2 [expr {[par $name nf] - 1}]}
     set half [expr {[par $name l] / 2.0 - 0.02}]
-    set y [pady $name $side]
-    rect metal1 [expr {[fx $name $j1] - $half}] [expr {$y - 0.115}] [expr {[fx $name $j2] + $half}] [expr {$y + 0.115}]
+    set y1 [expr {[pady $name $side] - $side * 0.115}]
+    set y2 [expr {[gvia $name $side] + $side * 0.16}]
+    rect metal1 [expr {[fx $name $j1] - $half}] [expr {min($y1, $y2)}] [expr {[fx $name $j2] + $half}] [expr {max($y1, $y2)}]
 }
 
 # Run a gate contact out to a via at height y
@@ -149,50 +151,51 @@ proc draw_pf_ota {} {
     set ring {guard 1}
     set small {guard 1 botc 0}
 
-    # Quads and tail copy
+    # Place the quads and tail copy
     # Fingers of each quad row: dummy, pair A, pair B, pair B, pair A, dummy.
     # Stripes 0 1 3 5 6 carry the row's source, stripe 2 FX and stripe 4 FY.
     device R1 $nlvt 0 0 [dict merge $tied {w 5.13 l 1 nf 6}]
     device R2 $nlvt 0 -8.5 [dict merge $tied {w 5.13 l 1 nf 6}]
     device TG $nlvt 0.645 -16 [dict merge $tied {w 1.25 l 1 nf 4}]
 
-    # Fold line and tail source
+    # Place the tail source and bias sink
     device XTC $nfet -3 -25 [dict merge $tied {w 6.25 l 1 nf 2}]
     device XBR $nfet 5.5 -26.5 [dict merge $small {w 0.78 l 2 nf 1}]
 
-    # Degeneration resistors, XRD as five equal pieces in series
+    # Place the resistors, XRD as five equal pieces in series
     set ry -7
     foreach {name x} {XRS1 -8.8 XRDA -11.3 XRDB -13.8 XRDC -16.3 XRS2 8.8 XRDD 11.3 XRDE 13.8} {
         device $name $res $x $ry {w 1 l 17.8 guard 0}
     }
 
-    # Sinks, CMC diode and clamp
+    # Place the sinks, CMC diode and clamp
     set ys 12.5
     device XS1 $nfet -5 $ys [dict merge $ring {w 5 l 1 nf 2}]
     device XS2 $nfet 5 $ys [dict merge $ring {w 5 l 1 nf 2}]
     device XSD $nfet -9.5 $ys [dict merge $ring {w 2 l 1 nf 1}]
     device XPC $nfet 12.5 $ys [dict merge $small {w 0.42 l 0.15 nf 1}]
 
-    # NMOS cascodes and output clamps
+    # Place the NMOS cascodes and output clamps
     set yn 23
     device XN1 $nfet -5 $yn [dict merge $ring {w 10 l 0.5 nf 2}]
     device XN2 $nfet 5 $yn [dict merge $ring {w 10 l 0.5 nf 2}]
-    device XPO1 $nfet -9.5 [expr {$yn + 2}] [dict merge $small {w 0.42 l 0.15 nf 1}]
-    device XPO2 $nfet 9.5 [expr {$yn + 2}] [dict merge $small {w 0.42 l 0.15 nf 1}]
+    device XPO1 $nfet -9.5 [expr {$yn + 3}] [dict merge $small {w 0.42 l 0.15 nf 1}]
+    device XPO2 $nfet 9.5 [expr {$yn + 3}] [dict merge $small {w 0.42 l 0.15 nf 1}]
 
-    # PMOS cascodes, each in its own well, and the fold clamp
+    # Place the PMOS cascodes, each in its own well, and the fold clamp
     set yc 38.5
     device XC1 $pfet -5.5 $yc [dict merge $tied {w 12.5 l 0.5 nf 8}]
     device XC2 $pfet 5.5 $yc [dict merge $tied {w 12.5 l 0.5 nf 8}]
     device XFK $pfet 15 $yc [dict merge $tied {w 8.75 l 0.5 nf 4}]
 
-    # Fold sources as one interdigitated row
+    # Place the fold sources as one interdigitated row
     set yf 52
     device XF $pfet 0 $yf [dict merge $tied {w 5 l 1 nf 32}]
     device XFD $pfet 23.5 $yf [dict merge $ring {w 5 l 1 nf 1}]
     device XFDC $pfet 26 [expr {$yf + 1.5}] [dict merge $small {w 1 l 0.15 nf 1}]
 
-    # Deep n-well under the quads and tail copy
+    # Isolate the quads and tail copy
+    # The deep n-well is filled with n-well around the three p-well islands, so each island is a well of its own.
     box values -6.3um -19.3um 6.3um 5.2um
     sky130::deep_nwell_draw
     set islands {}
@@ -214,7 +217,7 @@ proc draw_pf_ota {} {
     rect viali -0.085 5.145 0.085 5.315
     via1 0 5.23
 
-    # Quad sources, dummies and bodies
+    # Wire quad sources, dummies and bodies
     strap R1 {0 1 3 5 6} -1.5 [ringx R1 -1] [ringx R1 1] -23
     strap R2 {0 1 3 5 6} -10 [ringx R2 -1] [ringx R2 1] -23
     ringtie R1 -1.5
@@ -226,14 +229,14 @@ proc draw_pf_ota {} {
         dummytie $name 5 6 1
     }
 
-    # Quad drains to the FX and FY trunks
+    # Drop quad drains onto FX and FY
     foreach name {R1 R2} {
         set y [expr {[par $name y] + 1.5}]
         stack [sx $name 2] $y
         stack [sx $name 4] $y
     }
 
-    # Input lanes above and below the quads
+    # Run input lanes above and below the quads
     set upper {INAP 6.2 INBP 6.8 INBN 7.4 INAN 8.0}
     set lower {INAP -12.6 INBP -13.2 INBN -13.8 INAN -14.4}
     set join {INAP -5.0 INBP -5.7 INBN 5.0 INAN 5.7}
@@ -257,14 +260,14 @@ proc draw_pf_ota {} {
         port $net metal2 [dict get $edge $net] $yu
     }
 
-    # Tail copy: ZT and VPF
+    # Wire ZT and VPF at the tail copy
     strap TG {0 2 4} -16.3 [ringx TG -1] [ringx TG 1] -3
     ringtie TG -16.3
     strap TG {1 3} -15.7 3.9
     via2 -3 -16.3
     via2 3.9 -15.7
 
-    # Tail source and bias sink
+    # Wire the tail source and bias sink
     stack -3 -23.5
     via1 -3 -23.5
     rect metal1 -3.115 -24 -2.885 -23
@@ -287,10 +290,8 @@ proc draw_pf_ota {} {
     via2 3.9 -28.0
     vwire metal3 3.9 -28.0 [gvia XF 1]
 
-    # Resistor ends
-    # Pads span 1.85 um to 3.95 um past each body end; the two tracks at each end sit on the pads.
-    set tophi [expr {$ry + 3.6 + 8.9 - 3.0}]
-    set toplo [expr {$ry + 2.0 + 8.9 - 3.0}]
+    # Chain the resistor ends
+    # Two metal2 tracks fit on each end pad, 0.6 um either side of its centre.
     set tophi [expr {$ry + 9.9 + 0.6}]
     set toplo [expr {$ry + 9.9 - 0.6}]
     set bothi [expr {$ry - 9.9 + 0.6}]
@@ -306,13 +307,13 @@ proc draw_pf_ota {} {
         via2 $xt $bothi
     }
 
-    # VSS trunks
+    # Run VSS trunks
     foreach x {-19 19} {
         via2 $x -26.5
-        vwire metal3 $x -26.5 [expr {$yn + 0.6}]
+        vwire metal3 $x -26.5 [expr {$yn + 1.4}]
     }
 
-    # RP, RN and RD up to the sinks
+    # Bring RP, RN and RD up to the sinks
     foreach {name x} {XRS1 -8.8 XRS2 8.8 XRDC -16.3} {
         stack $x $tophi
     }
@@ -327,7 +328,7 @@ proc draw_pf_ota {} {
     via1 [sx XSD 1] 12.0
     hwire metal2 12.0 -16.3 [sx XSD 1]
 
-    # CMC: sink gates, diode and clamp
+    # Join CMC at the sink gates, diode and clamp
     set ycm [gvia XS1 1]
     foreach name {XS1 XS2} {
         gatebar $name 1
@@ -343,7 +344,7 @@ proc draw_pf_ota {} {
     hwire metal2 10.7 [sx XPC 1] 19
     via2 19 10.7
 
-    # SP and SN
+    # Join SP and SN
     foreach {s n x} {XS1 XN1 -5 XS2 XN2 5} {
         strap $s {0 2} 14.0
         via2 $x 14.0
@@ -352,22 +353,23 @@ proc draw_pf_ota {} {
         vwire metal3 $x 14.0 [expr {$yn - 2}]
     }
 
-    # Outputs at the NMOS cascodes and clamps
+    # Wire outputs at the NMOS cascodes and clamps
     set yo [expr {$yn + 2}]
     strap XN1 {1} $yo [sx XPO1 0]
-    via1 [sx XPO1 0] $yo
+    sdout XPO1 0 $yo
     strap XN2 {1} $yo [sx XPO2 0]
-    via1 [sx XPO2 0] $yo
+    sdout XPO2 0 $yo
     via2 -5 $yo
     via2 5 $yo
-    sdout XPO1 1 23.6
-    sdout XPO2 1 23.6
-    hwire metal2 23.6 [sx XPO1 1] -19
-    hwire metal2 23.6 [sx XPO2 1] 19
-    via2 -19 23.6
-    via2 19 23.6
+    set ylo [expr {$yn + 1.4}]
+    sdout XPO1 1 $ylo
+    sdout XPO2 1 $ylo
+    hwire metal2 $ylo [sx XPO1 1] -19
+    hwire metal2 $ylo [sx XPO2 1] 19
+    via2 -19 $ylo
+    via2 19 $ylo
 
-    # VNC and PD lanes
+    # Run VNC and PD lanes
     set yvnc [expr {$yn + 5.6}]
     set ypd [expr {$yn + 6.4}]
     foreach name {XN1 XN2} {
@@ -382,7 +384,7 @@ proc draw_pf_ota {} {
     hwire metal2 $ypd [fx XPO1 0] 28
     port PD metal2 28 $ypd
 
-    # PMOS cascodes
+    # Wire the PMOS cascodes
     foreach {name fold out} {XC1 -1.29 -5 XC2 1.29 5} {
         strap $name {0 2 4 6 8} [expr {$yc - 3}] [ringx $name -1] [ringx $name 1] $fold
         ringtie $name [expr {$yc - 3}]
@@ -397,7 +399,7 @@ proc draw_pf_ota {} {
     port OUTP metal2 -23 [expr {$yc + 3}]
     port OUTN metal2 28 [expr {$yc + 3}]
 
-    # Fold clamp: FK, VPF and VPC
+    # Wire FK, VPF and VPC at the fold clamp
     strap XFK {0 2 4} [expr {$yc - 2}] [ringx XFK -1] [ringx XFK 1] [sx XFD 0]
     ringtie XFK [expr {$yc - 2}]
     strap XFK {1 3} [expr {$yc + 2}] 3.9
@@ -411,7 +413,7 @@ proc draw_pf_ota {} {
     hwire metal2 $yvpc [par XC1 x] 28
     port VPC metal2 28 $yvpc
 
-    # Fold sources, ABBA on the drain stripes
+    # Wire the fold sources, ABBA on the drain stripes
     set fx {}
     set fy {}
     set vdd {}
@@ -437,21 +439,25 @@ proc draw_pf_ota {} {
     via2 1.29 [expr {$yf - 1.5}]
     vwire metal3 -1.29 -7.0 $yf
     vwire metal3 1.29 -7.0 [expr {$yf - 1.5}]
-    rect nwell -21.6 [expr {$yf - 3.4}] 27.3 [expr {$yf + 3.4}]
+    set wells [lmap name {XF XFD XFDC} {lmap v [par $name bbox] {expr {$v * 0.005}}}]
+    set x1 [tcl::mathfunc::min {*}[lmap b $wells {lindex $b 0}]]
+    set y1 [tcl::mathfunc::min {*}[lmap b $wells {lindex $b 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap b $wells {lindex $b 2}]]
+    set y2 [tcl::mathfunc::max {*}[lmap b $wells {lindex $b 3}]]
+    rect nwell $x1 $y1 $x2 $y2
 
-    # FK up to the clamp diode
+    # Bring FK up to the clamp diode
     set yk [expr {$yf - 1.0}]
     via1 [sx XFD 0] $yk
     via2 [sx XFD 0] $yk
     vwire metal3 [sx XFD 0] [expr {$yc - 2}] $yk
 
-    # VPF to the fold gates, the diode gate and the switch
+    # Join VPF at the fold gates, diode gate and switch
     gatebar XF 1
     set yg [gvia XF 1]
-    rect metal1 3.77 [pady XF 1] 4.03 [expr {$yg + 0.16}]
     stack 3.9 $yg
     via1 [fx XFD 0] $yg
-    rect metal1 [expr {[fx XFD 0] - 0.13}] [pady XFD 1] [expr {[fx XFD 0] + 0.13}] [expr {$yg + 0.16}]
+    gatebar XFD 1
     sdout XFDC 1 [expr {$yf + 0.7}]
     hwire metal2 [expr {$yf + 0.7}] [sx XFDC 1] 26.9
     vwire metal2 26.9 [expr {$yf + 0.7}] $yg 0.32
@@ -461,7 +467,6 @@ proc draw_pf_ota {} {
     hwire metal2 $ypdb [fx XFDC 0] 28
     port PDB metal2 28 $ypdb
 
-    # ZT, VPF and input ports sit on metal2 lanes at the cell edges
     snap lambda
     select top cell
 }
