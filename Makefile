@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all venv sim test pytest signoff review clean layout-ota
+.PHONY: all venv sim test pytest signoff review clean layout-ota layout-vb
 
 all: ctrl
 
@@ -61,3 +61,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout-ota:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_ota.tcl
+
+layout-vb:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_vb_cmfb.tcl

@@ -97,7 +97,7 @@ proc mos {name type corner x y w l gates stripes {heights {}}} {
     foreach net $nets {
         set k [lsearch $nets $net]
         set ys [expr {$cy + ($k - ($n - 1) / 2.0) * $step}]
-        set hs [expr {[dict exists $heights $net] ? [dict get $heights $net] : 0.26}]
+        set hs [expr {[dict exists $heights $net] ? [dict get $heights $net] : 0.4}]
         set xs {}
         for {set s 0} {$s <= $nf} {incr s} {
             if {[lindex $stripes $s] eq $net} {
@@ -139,8 +139,8 @@ proc mos {name type corner x y w l gates stripes {heights {}}} {
             foreach f $fingers {
                 via1 [expr {$cx + ($f - ($nf - 1) / 2.0) * $pitch}] $yg h h
             }
-            rect m2 $x1 [expr {$yg - 0.13}] $x2 [expr {$yg + 0.13}]
-            dict set anchor $name:g:$net [list m2 $yg $x1 $x2]
+            rect m2 $x1 [expr {$yg - 0.2}] $x2 [expr {$yg + 0.2}]
+            dict set anchor $name:g:$net [list m2 $yg $x1 $x2 0.4]
         }
     }
     return [list [expr {$cx + $xl}] [expr {$cy + $yb}] [expr {$cx + $xr}] [expr {$cy + $yt}]]
@@ -191,7 +191,7 @@ proc tap {key net x {w 0.4}} {
         via1 $x $y h v
     } elseif {$x < $x1 || $x > $x2} {
         if {$hs eq ""} {
-            set hs 0.26
+            set hs 0.4
         }
         rect m2 [expr {min($x, $x1)}] [expr {$y - $hs / 2.0}] [expr {max($x, $x2)}] [expr {$y + $hs / 2.0}]
     }
@@ -268,6 +268,10 @@ proc draw_pf_cmfb {} {
     set ln [mos loadn pfet_01v8 lt [expr {[lindex $lp 2] + 1.2}] 0 4 1 {DN} {DN VDD}]
     set xo [mos out pfet_01v8 lt [expr {[lindex $ln 2] + 1.2}] 0 4 1 {DP DP} {CMC VDD CMC}]
 
+    # Merge the load wells, which share VDD
+    rect nwell [expr {[lindex $lp 0] - 0.3}] [expr {[lindex $lp 1] - 0.3}] \
+        [expr {[lindex $xo 2] + 0.3}] [expr {[lindex $xo 3] + 0.3}]
+
     # Stack the tracks
     set y1 [channel 1.0 {VSS 0.6 VNB 0.4 T1A 0.4 T1B 0.4 T2A 0.4 T2B 0.4 OUTP 0.4 OUTN 0.4
         VCM 0.4 DP 0.4 DN 0.4 CMC 0.4 VDD 0.6}]
@@ -294,5 +298,84 @@ proc draw_pf_cmfb {} {
     tap rpair:1:e T2B [expr {$cx + 24.0}]
 
     tracks {OUTP OUTN VCM CMC VNB VDD VSS} -0.6 [expr {$width + 0.6}]
+    check_risers
+}
+
+proc draw_pf_vb {} {
+    global top anchor risers
+    set top pf_vb
+    set anchor {}
+    set risers {}
+    load $top
+
+    # Split the tail into four rows of 20 fingers, stacked down from the channel
+    set xl 2.6
+    set ytop 0
+    for {set j 0} {$j < 4} {incr j} {
+        set gates [lrepeat 20 VTAIL]
+        set stripes {}
+        for {set s 0} {$s <= 20} {incr s} {
+            lappend stripes [expr {$s % 2 ? "CR2" : "VSS"}]
+        }
+        set xt($j) [mos xt$j nfet_01v8 lt $xl $ytop 5 1 $gates $stripes {CR2 1.0 VSS 0.6}]
+        set ytop [expr {[lindex $xt($j) 1] - 0.6}]
+    }
+    set bottom [lindex $xt(3) 1]
+
+    # Place the rest of the row under the channel
+    set right [lindex $xt(0) 2]
+    set xn [mos xin nfet_01v8 lt [expr {$right + 1.2}] 0 12 2 {VICN VICN VICN VICN} {VSS Q VSS Q VSS}]
+    set xv [mos xvb nfet_01v8 lt [expr {[lindex $xn 2] + 1.2}] 0 5 0.5 {VGI VGI VGI VGI} {CR2 CR1 CR2 CR1 CR2}]
+    set xal [mos xal nfet_01v8 lt [expr {[lindex $xv 2] + 1.2}] 0 2 2 {AD AD AD AD} {AD VSS VGO VSS AD}]
+    set xg [mos xvgc nfet_01v8 lt [expr {[lindex $xal 2] + 2.6}] 0 0.42 0.15 {PD} {VGO VSS}]
+
+    # Stack the tracks, nets of the lower row first
+    set y1 [channel 1.0 {VTAIL 0.4 VICN 0.4 VGI 0.4 PD 0.4 VSS 1.0 CR2 1.6 CR1 0.4 Q 0.4
+        AD 0.4 VGO 0.4 VICP 0.4 VPB 0.4 AS 0.4 VDD 0.8}]
+
+    # Place R_B on the channel, the amplifier above it, and the capacitor at the side
+    set rb [res xrb lb 0.4 [expr {$y1 + 0.6}] 1 37.2]
+    set cx [expr {([lindex $rb 0] + [lindex $rb 2]) / 2.0}]
+    set y2 [expr {[lindex $rb 3] + 1.2}]
+    set xi [mos xip pfet_01v8 lb [expr {$cx - 15.0}] $y2 8 4 {VICP} {CR1 VDD}]
+    set xa [mos xa pfet_01v8 lb [expr {[lindex $xi 2] + 2.6}] $y2 8 1 {Q CR2 CR2 Q} {AD AS VGO AS AD}]
+    set xat [mos xat pfet_01v8 lb [expr {[lindex $xa 2] + 2.6}] $y2 2 2 {VPB} {AS VDD}]
+    set cap [device xcg sky130_fd_pr__cap_mim_m3_1 {w 10 l 10}]
+    set ccx [expr {[lindex $rb 2] + 7.5}]
+    set ccy [expr {$y1 + 7.4}]
+    place xcg $ccx $ccy
+
+    # Take the top plate out to the side of the bottom plate
+    rect m4 [expr {$ccx - 3.5}] [expr {$ccy - 6.1}] [expr {$ccx - 2.5}] [expr {$ccy - 4.5}]
+    via3 [expr {$ccx - 3.0}] [expr {$ccy - 5.8}]
+    dict set anchor xcg:top [list m3 [expr {$ccy - 5.8}] 0 0]
+    dict set anchor xcg:bot [list m3 [expr {$ccy - 5.2}] 0 0]
+
+    # Wire the tail rows to spines at the left and risers over the rows
+    for {set j 0} {$j < 4} {incr j} {
+        set c [expr {([lindex $xt($j) 0] + [lindex $xt($j) 2]) / 2.0}]
+        taps xt$j $xt($j) [list [list VSS VSS [expr {$xl - 1.1 - $c}] 0.8] \
+            [list rt VSS [expr {$xl - 1.1 - $c}] 0.8] \
+            [list g:VTAIL VTAIL [expr {$xl - 2.2 - $c}]] \
+            [list CR2 CR2 [expr {-11.0 + 3 * $j}] 0.8] [list CR2 CR2 [expr {1.0 + 3 * $j}] 0.8]]
+    }
+
+    # Wire the copy, the pass device, the mirror and the clamp
+    taps xin $xn {{VSS VSS -3.4} {Q Q -1.2} {g:VICN VICN 1.2} {rt VSS 3.4}}
+    taps xvb $xv {{CR2 CR2 -1.7 0.8} {CR1 CR1 -0.5} {g:VGI VGI 0.4} {rt VSS 1.3}}
+    taps xal $xal {{AD AD -4} {VSS VSS -2} {VGO VGO 0} {g:AD AD 2} {rt VSS 4}}
+    taps xvgc $xg {{g:PD PD -1.8} {VGO VGO -0.9} {VSS VSS 0.9} {rt VSS 1.8}}
+
+    # Wire R_B, the amplifier and the capacitor
+    tap xrb:0:w CR1 [expr {$cx - 19.6}]
+    tap xrb:0:e Q [expr {$cx + 19.6}]
+    taps xip $xi {{CR1 CR1 -2.145} {g:VICP VICP -0.7} {rb VDD 0.7} {VDD VDD 2.145}}
+    taps xa $xa {{AD AD -2.58} {g:Q Q -1.6} {AS AS -0.65} {g:CR2 CR2 0.3} {VGO VGO 1.25} {rb AS 2.58}}
+    taps xat $xat {{AS AS -1.145} {g:VPB VPB -0.3} {rb VDD 0.5} {VDD VDD 1.3}}
+    tap xcg:bot VSS [expr {$ccx + 5.45}] 0.6
+    tap xcg:top VGO [expr {$ccx - 3.0}]
+
+    set width [expr {max([lindex $xg 2], $ccx + 6.0) + 0.6}]
+    tracks {CR1 CR2 VTAIL VGO VGI VPB VICP VICN PD VDD VSS} -0.6 $width
     check_risers
 }
