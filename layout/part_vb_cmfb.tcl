@@ -143,6 +143,12 @@ proc mos {name type corner x y w l gates stripes {heights {}}} {
             dict set anchor $name:g:$net [list m2 $yg $x1 $x2 0.4]
         }
     }
+
+    # Widen a short-gate bottom contact that is left on its own, to meet the metal1 area rule
+    if {[llength $gnets] == 1 && $l < 0.5} {
+        set yg [expr {$cy - $w / 2.0 - 0.275}]
+        rect m1 [expr {$cx - 0.2}] [expr {$yg - 0.115}] [expr {$cx + 0.2}] [expr {$yg + 0.115}]
+    }
     return [list [expr {$cx + $xl}] [expr {$cy + $yb}] [expr {$cx + $xr}] [expr {$cy + $yt}]]
 }
 
@@ -346,9 +352,9 @@ proc draw_pf_vb {} {
     place xcg $ccx $ccy
 
     # Take the top plate out to the side of the bottom plate
-    rect m4 [expr {$ccx - 3.5}] [expr {$ccy - 6.1}] [expr {$ccx - 2.5}] [expr {$ccy - 4.5}]
-    via3 [expr {$ccx - 3.0}] [expr {$ccy - 5.8}]
-    dict set anchor xcg:top [list m3 [expr {$ccy - 5.8}] 0 0]
+    rect m4 [expr {$ccx - 3.5}] [expr {$ccy - 7.0}] [expr {$ccx - 2.5}] [expr {$ccy - 4.5}]
+    via3 [expr {$ccx - 3.0}] [expr {$ccy - 6.8}]
+    dict set anchor xcg:top [list m3 [expr {$ccy - 6.8}] 0 0]
     dict set anchor xcg:bot [list m3 [expr {$ccy - 5.2}] 0 0]
 
     # Wire the tail rows to spines at the left and risers over the rows
