@@ -9,7 +9,7 @@ The phaseflat channel filter is a hard macro for the baseband channel select of 
               |        |       |
               |     pf_ctrl ---+---- PD, PDB
               |        | D, DB
-              |     pf_dac ---- I_CF = I_u (20 + code)
+              |     pf_dac ---- I_CF = I_u (12 + code)
               |        |
            pf_bias ----+---- VCM, VTAIL, VPB, VPC, VNB, VNC, VICP, VICN
               |
@@ -18,7 +18,7 @@ The phaseflat channel filter is a hard macro for the baseband channel select of 
                   +----------- C2 --------------------+
 ```
 
-Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode, degenerated sinks), pf_vb (the floating V_B = R_B·I_CF/2 source with its local loop, and the tail) and pf_cmfb (a differential-difference common-mode amplifier). The CMC lines of A and B are tied. The tail of every slice is a mirror of a replica half quad in pf_bias, held at a pair-A overdrive of 0.15 V, and each fold source carries half the tail plus the branch current, so the quad stays in square law at every code and corner.
+Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode, degenerated sinks), pf_vb (the floating V_B = R_B·I_CF/2 source with its local loop, and the tail) and pf_cmfb (a differential-difference common-mode amplifier). The CMC lines of A and B are tied. The tail of every slice is a mirror of a replica half quad in pf_bias, held at a pair-A overdrive set by a V_GS/R_X reference, and each fold source carries half the tail plus the branch current, so the quad stays in square law at every code and corner.
 
 | block | file | contents |
 |---|---|---|
@@ -26,8 +26,8 @@ Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode
 | pf_vb | circuits/pf_vb.spice | R_B on res_high_po, I_CF copies, pass device and PMOS-input loop amplifier, tail |
 | pf_cmfb | circuits/pf_cmfb.spice | degenerated differential-difference amplifier with a current output |
 | pf_unit | circuits/pf_unit.spice | the slice |
-| pf_dac | circuits/pf_dac.spice | 20 always-on and 31 switched cascoded PMOS units of 1 uA |
-| pf_bias | circuits/pf_bias.spice | IREF master, gate lines, overdrive reference, replica half quad, I_CF diode, VCM divider at 0.62 VDD, power-down clamps, fast-charge pulse and boosters |
+| pf_dac | circuits/pf_dac.spice | 12 always-on and 31 switched cascoded PMOS units of 1 uA |
+| pf_bias | circuits/pf_bias.spice | IREF master, gate lines, overdrive reference, replica half quad, I_CF diode, VCM divider at 0.58 VDD, power-down clamps, fast-charge pulse and boosters |
 | pf_ctrl | rtl/pf_ctrl.sv | CODE gated by EN with complements, PD and PDB buffered; synthesised to sky130_fd_sc_hd |
 | pf_filter | circuits/pf_filter.spice | pf_ladder (four slices and the MIM capacitors) and pf_support (logic, DAC and bias), with the estimated wire loads |
 
@@ -36,7 +36,7 @@ Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V, -40 to 85 C |
-| INP, INN | analog in | differential input from 200 ohm per side at VCM (0.62 VDD) |
+| INP, INN | analog in | differential input from 200 ohm per side at VCM (0.58 VDD) |
 | OUTP, OUTN | analog out | differential output at VCM into 0.5 pF per side plus wiring |
 | IREF | analog in | 10 uA sunk by the macro, present in power-down |
 | CODE[4:0] | digital in | cutoff code, 0 gives the lowest passband edge |
@@ -44,31 +44,32 @@ Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated by `signoff sim signoff/filter.toml BENCH` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C). Mismatch figures are eight fixed-seed samples at tt. No layout has been drawn yet, so nothing here is extracted.
+Every figure below is from the schematic with estimated wire loads, from one `signoff run signoff/filter.toml` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with eight fixed-seed mismatch samples at every corner for the two mismatch rows. The extracted-slice column is empty until the filter benches run on the extracted slice.
 
-| row | bench | limit | tt | worst corner |
-|---|---|---|---|---|
-| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.02 dB | -0.46 dB (ss_hot) |
-| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 32.7 dB | 32.5 dB (ss_cold) |
-| passband edge error after trim | trim | at most 4% | 0.16% | 1.92% (ff_cold) |
-| the same over mismatch | trim | at most 4% | 1.0% worst sample | |
-| chosen code | trim | reported | 13 | 1 (ff_cold) to 31 (ss_hot) |
-| untrimmed edge at code 16 | trim | reported | 10.75 MHz | 7.49 (ss_hot) to 15.52 MHz (ff_cold) |
-| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 32.7 dB | 31.9 dB (ss_hot) |
-| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -49.8 dBc | -42.4 dBc (ss_cold) |
-| the same over mismatch | thd | at most -40 dBc | -40.7 dBc worst sample | |
-| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 243 uV | 291 uV (ff_hot) |
-| wake-up | wake | at most 1 us | 0.6 us | 0.8 us (ss_cold, ss_hot) |
-| wake-up, stretch | wake | 0.4 us | 0.6 us, missed | 0.8 us |
-| powered-down VDD current | standby | at most 5 uA | 0.001 uA | 0.13 uA (ff_hot) |
-| active power | power | at most 4 mW | 3.81 mW | |
-| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 0.77 deg | 1.03 deg (ss_hot) |
-| common-mode loop phase margin | cmfb_loop | at least 45 deg | 71.8 deg | 67.7 deg (ff_hot) |
-| V_B loop phase margin | vb_loop | at least 45 deg | 67.0 deg | 61.6 deg (ss_cold) |
-| start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | below 0.001 mV |
-| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | below 0.001% |
+| row | bench | limit | tt | worst corner | extracted slice |
+|---|---|---|---|---|---|
+| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.37 dB | 0.39 dB (ss_cold) | not run |
+| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 32.5 dB | 32.3 dB (ss_cold) | not run |
+| passband edge error after trim | trim | at most 4% | 0.21% | 1.17% (ff_hot) | not run |
+| the same over mismatch | trim | at most 4% | | 2.07% (ff_cold sample 4) | not run |
+| chosen code | trim | reported | 12 | 7 (ss_cold, ff_cold) to 19 (ss_hot); 4 to 21 over the samples | not run |
+| untrimmed edge at code 16 | trim | reported | 11.33 MHz | 9.28 (ss_hot) to 13.77 MHz (ss_cold) | not run |
+| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 32.6 dB | 32.2 dB (ss_hot) | not run |
+| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -44.5 dBc | -42.0 dBc (ss_cold) | not run |
+| the same over mismatch | thd | at most -40 dBc | | -21.2 dBc (ss_cold sample 7), missed | not run |
+| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 244 uV | 277 uV (ff_hot) | not run |
+| wake-up | wake | at most 1 us | 0.75 us | 0.83 us (ss_hot) | not run |
+| wake-up, stretch | wake | 0.4 us | 0.75 us, missed | 0.83 us | not run |
+| powered-down VDD current | standby | at most 5 uA | 0.001 uA | 0.13 uA (ff_hot) | not run |
+| active power | power | at most 4 mW | 3.77 mW | | not run |
+| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 1.21 deg | 1.72 deg (ss_hot), missed | not run |
+| common-mode loop phase margin | cmfb_loop | at least 45 deg | 72.1 deg | 67.4 deg (ff_hot) | not run |
+| V_B loop phase margin | vb_loop | at least 45 deg | 69.0 deg | 63.8 deg (ss_cold) | not run |
+| bias replica loop phase margin | bias_loop | at least 45 deg | 67.6 deg | 67.2 deg (ff_cold) | not run |
+| start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.004 mV (ff_hot) | not run |
+| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | below 0.001% | not run |
 
-The model agreement, logic bench, reset test and flow rows are not built yet and stand in signoff/pending.
+The model agreement, logic bench, reset test and flow rows are not built yet and stand in signoff/pending, as does the THD row over mismatch.
 
 ### Unit slice
 
@@ -76,14 +77,15 @@ One slice on the shared bias, from the review benches (`make review`), schematic
 
 | figure | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| input noise 0.1 to 10 MHz, uV | ota_noise | 212 | 149 | 256 | 165 | 285 |
-| quad share of the noise | ota_noise | 56% | 59% | 55% | 58% | 55% |
-| fold-source share of the noise | ota_noise | 40% | 38% | 41% | 37% | 40% |
-| HD3, both inputs at 200 mV peak, dBc | ota_hd3 | -53.1 | -25.4 | -45.1 | -37.6 | -42.8 |
-| least quad overdrive at the peak, mV | ota_hd3 | 42 | 7 | 60 | 18 | 76 |
-| pair-A overdrive without signal, mV | ota_hd3 | 151 | 114 | 168 | 128 | 184 |
+| input noise 0.1 to 10 MHz, uV | ota_noise | 201 | 148 | 222 | 176 | 259 |
+| quad share of the noise | ota_noise | 58% | 61% | 57% | 61% | 57% |
+| fold-source share of the noise | ota_noise | 36% | 35% | 38% | 32% | 37% |
+| HD3, both inputs at 200 mV peak, dBc | ota_hd3 | -41.4 | -35.8 | -41.2 | -41.4 | -42.2 |
+| least quad overdrive at the peak, mV | ota_hd3 | 36 | 12 | 32 | 39 | 54 |
+| pair-A overdrive without signal, mV | ota_hd3 | 145 | 122 | 142 | 148 | 163 |
+| transconductance at code 14, uS | unit_gm | 167 | 224 | 152 | 179 | 131 |
 
-The whole macro draws 2.12 mA from VDD at tt (power bench, schematic).
+The transconductance row runs from signoff/pf_unit.toml, where it must lie between 100 and 285 uS, the range in which a code from 2 to 29 reaches 10 MHz.
 
 ## Use
 
