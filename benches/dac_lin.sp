@@ -39,7 +39,7 @@ vpd pd 0 0
 
 xdac d0 d1 d2 d3 d4 db0 db1 db2 db3 db4 pd vpb vpc iout vdd_dac vss pf_dac
 
-* load IOUT with a diode near 0.7 V at 34 uA
+* load IOUT with a diode near 0.7 V at 26 uA
 vout iout load 0
 XL1 load load 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -112,6 +112,14 @@ op
 let margins = vector(102)*0 - 9.999
 let unit = 1
 while unit <= 51
+  * skip the numbers of the always-on units that the DAC no longer has
+  if unit = 13
+    while unit < 21
+      let margins[2*unit-2] = 9.999
+      let margins[2*unit-1] = 9.999
+      let unit = unit + 1
+    end
+  end
   let cascode = unit + 100
   set u = "$&unit"
   set c = "$&cascode"
