@@ -305,3 +305,43 @@ def test_cmfb_loop_wrong_sign(tmp_path):
         cmfb_loop_deck("Loop probes with one loop of the wrong sign", loops, flipped=3), tmp_path)
     assert "node 3: the closed loop does not settle" in output
     assert figure(output, "pm_deg") == -180
+
+
+# Slice transconductance
+
+def unit_gm_deck(conductance, swapped=False, hold=True):
+    outp, outn = ("outn", "outp") if swapped else ("outp", "outn")
+    lines = [
+        "Ideal slice for the transconductance measure",
+        "vcm vcm 0 0.9",
+        "vd vd 0 dc 0 ac 1",
+        "ep inp vcm vd 0 0.5",
+        "en inn vcm vd 0 -0.5",
+        f"gp 0 {outp} inp inn {conductance / 2}",
+        f"gn 0 {outn} inn inp {conductance / 2}",
+        "rp outp 0 1e9",
+        "rn outn 0 1e9",
+        "eh hold 0 vcm 0 1",
+        "von outn hold 0",
+    ]
+    if hold:
+        lines.append("vop outp hold 0")
+    return finish("\n".join(lines + [control_block("unit_gm.sp"), ".end"]))
+
+
+@pytest.mark.parametrize("conductance", [170e-6, 85e-6])
+def test_unit_gm_known(tmp_path, conductance):
+    returncode, output = run_deck(unit_gm_deck(conductance), tmp_path)
+    assert returncode == 0
+    assert figure(output, "gm_us") == pytest.approx(conductance * 1e6, rel=1e-3)
+
+
+def test_unit_gm_sign(tmp_path):
+    returncode, output = run_deck(unit_gm_deck(170e-6, swapped=True), tmp_path)
+    assert returncode == 0
+    assert figure(output, "gm_us") == pytest.approx(-170, rel=1e-3)
+
+
+def test_unit_gm_without_output_source(tmp_path):
+    returncode, output = run_deck(unit_gm_deck(170e-6, hold=False), tmp_path)
+    assert_failure_visible(returncode, output, "gm_us")
