@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all venv sim test pytest signoff review clean layout-ota layout-vb
+.PHONY: all venv sim test pytest signoff review clean layout
 
 all: ctrl
 
@@ -55,13 +55,9 @@ review: ctrl venv
 clean:
 	rm -rf build
 
-# Layout of the OTA, drawn by the kit's device generators in batch Magic
+# Slice layout, drawn by the kit's device generators in batch Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout-ota:
+layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_ota.tcl
-
-layout-vb:
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_vb_cmfb.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pf_unit.tcl
