@@ -1,5 +1,6 @@
 # Layout of the filter slice
 
+# pf_ota block
 namespace eval ota {
 # Paint in um
 proc rect {layer x1 y1 x2 y2} {
@@ -473,6 +474,7 @@ proc draw_pf_ota {} {
 }
 }
 
+# pf_vb and pf_cmfb blocks
 namespace eval vb {
 # Paint and via helpers, in um
 proc um {v} {
@@ -860,6 +862,8 @@ proc draw_pf_vb {} {
     check_risers
 }
 }
+
+# Slice top cell
 namespace eval unit {
 
 # Paint in um, on the 5 nm grid
@@ -892,7 +896,7 @@ proc via3 {x y} {
     rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-# Stack metal2 to metal4; the cuts sit 0.6 um apart on a shared metal3 pad
+# Stack metal2 to metal4, with the two cuts 0.6 um apart on one metal3 pad
 proc stack {x y} {
     via2 $x $y
     via3 $x [expr {$y + 0.6}]
@@ -964,8 +968,8 @@ proc draw_pf_unit {} {
         via3 $xr 40.6
         vwire m4 $xr 40.6 58.15 0.6
         via3 $xr 58.15
-        hwire m3 58.15 $xr $xe 0.4
-        vwire m3 $xe 58.15 $y 0.3
+        hwire m3 58.15 $xr [expr {$xe + $side * 0.2}] 0.4
+        vwire m3 $xe 57.95 $y 0.4
         via2 $xe $y
         hwire m2 $y $xe [expr {$xc - $side * 0.3}] 0.4
     }
