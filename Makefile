@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all venv sim test pytest signoff review clean layout
+.PHONY: all venv sim test pytest signoff review clean layout layout-plot
 
 all: ctrl
 
@@ -27,7 +27,7 @@ $(VENV_STAMP):
 	touch $@
 
 # Typical function and AC benches, and the response plots
-sim: ctrl venv
+sim: ctrl venv layout
 	$(SIM) function --corner tt --samples 0
 	$(SIM) trim --corner tt --samples 0
 	$(SIM) atten --corner tt --samples 0
@@ -40,11 +40,12 @@ test: venv ctrl pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl venv
+signoff: ctrl venv layout
 	signoff run $(CONFIG)
+	signoff run signoff/pf_unit.toml
 
 # Design-review benches at the corners that the review names
-review: ctrl venv
+review: ctrl venv layout
 	$(SIM) ota_hd3 --schematic --samples 0
 	$(SIM) ota_noise --schematic --samples 0
 	$(SIM) headroom --schematic --corner ss_hot --samples 0
@@ -61,3 +62,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pf_unit.tcl
+
+# Plot of the slice layout for the README, with a Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py --gds build/layout/pf_unit.gds --cell pf_unit --out doc/pf_unit.png --width 700

@@ -13,15 +13,16 @@ XD V4P V4N OUTN OUTP OUTP OUTN CMC3 CMO3 VGD VGD VCM VTAIL VPB VPC VNB VNC VICP 
 
 * node capacitors, per side, less the OTA, wire and load capacitance they absorb
 * C1 = C3 = 3.28 pF, C4 = 2.84 pF and C2 = 0.35 pF in all, for G = 173 uS at 10 MHz
-* absorbed: about 80 fF an OTA output, 47 fF an OTA input, 20 fF of wire, 0.52 pF of load at node 3
-XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8
-XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8
-XC4P V4P VSS sky130_fd_pr__cap_mim_m3_1 w=36.4 l=36.4
-XC4N V4N VSS sky130_fd_pr__cap_mim_m3_1 w=36.4 l=36.4
-XC3P OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=35.8 l=35.8
-XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=35.8 l=35.8
-XC2P V1P OUTP sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-XC2N V1N OUTN sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+* absorbed: about 80 fF an OTA output, 47 fF an OTA input, 20 fF of wire, 0.52 pF of load at node 3,
+* and the drawn slice's wiring and junctions, which lowered the untrimmed edge by 1.1% at tt
+XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=38.57 l=38.57
+XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=38.57 l=38.57
+XC4P V4P VSS sky130_fd_pr__cap_mim_m3_1 w=36.18 l=36.18
+XC4N V4N VSS sky130_fd_pr__cap_mim_m3_1 w=36.18 l=36.18
+XC3P OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=35.55 l=35.55
+XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=35.55 l=35.55
+XC2P V1P OUTP sky130_fd_pr__cap_mim_m3_1 w=13.13 l=13.13
+XC2N V1N OUTN sky130_fd_pr__cap_mim_m3_1 w=13.13 l=13.13
 
 * wire loads
 CW1P V1P VSS {cw_signal}

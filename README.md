@@ -31,6 +31,14 @@ Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode
 | pf_ctrl | rtl/pf_ctrl.sv | CODE gated by EN with complements, PD and PDB buffered; synthesised to sky130_fd_sc_hd |
 | pf_filter | circuits/pf_filter.spice | pf_ladder (four slices and the MIM capacitors) and pf_support (logic, DAC and bias), with the estimated wire loads |
 
+## Layout
+
+The slice pf_unit is drawn by layout/pf_unit.tcl, one batch Magic script that places the kit's own device generators with the schematic's sizes and wires them. `make layout` writes build/layout/pf_unit.gds. The slice is 128.8 by 119.0 um. pf_ota sits on the right, with both quads as common-centroid rows (dummy, pair A, pair B, pair B, pair A, dummy) on shared source strips. The CR1 row, the CR2 row and the fold-line gating devices each sit in an isolated p-well inside one deep n-well tied to VDD, with each well tapped to its own source net. pf_vb sits on the left, flipped so that CR2 crosses to the OTA as one straight metal2 bar, and pf_cmfb sits above the OTA between the mirrored output runs. Every port is labelled on metal in the top cell, and metal5 is left free.
+
+signoff/pf_unit.toml checks the slice alone (DRC in KLayout and Magic, LVS in Netgen, capacitance extraction) and runs the slice transconductance row on the extracted netlist. Every filter bench simulates the extracted slice, capacitance only, while the bias, DAC, logic and ladder wiring are still schematic with estimated loads.
+
+![Slice layout](doc/pf_unit.png)
+
 ## Ports
 
 | port | direction | description |
@@ -89,14 +97,16 @@ The transconductance row runs from signoff/pf_unit.toml, where it must lie betwe
 
 ## Use
 
-You need the sign-off command `signoff`, ngspice, Yosys with read_slang, the sky130A kit under $PDK_ROOT, and Python 3.11 with its venv module. The first `make sim` or `make test` creates a venv in .venv and installs numpy, scipy, matplotlib and pytest into it. Every Python step of the Makefile runs in that venv, including the post scripts of the benches that `signoff` starts from it. When you run `signoff sim` by hand, put .venv/bin first in your PATH. Delete .venv to build it again.
+You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT, and Python 3.11 with its venv module. The first `make sim` or `make test` creates a venv in .venv and installs numpy, scipy, matplotlib and pytest into it. Every Python step of the Makefile runs in that venv, including the post scripts of the benches that `signoff` starts from it. When you run `signoff sim` by hand, put .venv/bin first in your PATH. Delete .venv to build it again.
 
 | command | what it does |
 |---|---|
 | `make venv` | creates the Python venv alone |
-| `make sim` | synthesises pf_ctrl, runs the typical function, trim and AC benches, and writes doc/response.png |
-| `make test` | runs the pytest tests, then `signoff run signoff/filter.toml` over every corner and the mismatch samples |
+| `make sim` | synthesises pf_ctrl, draws the slice, runs the typical function, trim and AC benches, and writes doc/response.png |
+| `make test` | runs the pytest tests, then `signoff run signoff/filter.toml` over every corner and the mismatch samples, and `signoff run signoff/pf_unit.toml` on the drawn slice |
 | `make review` | runs the design-review benches of doc/design_review.rst |
+| `make layout` | draws the slice into build/layout/pf_unit.gds |
+| `make layout-plot` | writes doc/pf_unit.png from that GDS, with a Python that has the klayout module ($PYTHON_EXE) |
 
 `signoff` judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, which means that everything that failed is listed in signoff/pending with its reason.
 

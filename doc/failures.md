@@ -73,3 +73,7 @@ Enlarging the V_B amplifier pair to 16/1 um and its mirror to 4/2 um for a lower
 ## Wake-up of 1.62 us from the VPC line
 
 Fold sources of 160/2 um, tried for a lower fold offset, quadrupled the gate capacitance on VPF, and with the wide-swing fold diode the fold gate took until 0.6 us to settle. When the folds started, their drains coupled the cascode gate line VPC up to 2.08 V through the cascodes' gate capacitance. The 8 uA VPC line then needed 0.3 us to pull it back, the cascodes stayed off, and the outputs sat at 0 V. The wake-up at ff_cold was 1.62 us. The fold sources are back at 80/1 um and the VPC line carries 16 uA, which gives 0.77 us at ff_cold.
+
+## DRC errors in the first slice layout
+
+The first drawing of pf_ota and pf_vb was LVS clean but failed DRC. The fold-source n-wells were drawn per device and left gaps below the well spacing, the gate bars were too narrow to hold their vias, the clamp vias sat on their gates, the MIM top-plate via3 sat closer than 1.34 um to the capacitor plate, and a lone gate contact was under the metal1 minimum area. The fold wells are now merged, the gate bars are wider, the vias are moved, and the lone contact is widened.
