@@ -218,6 +218,7 @@ proc draw_pf_ota {} {
     rect locali -0.2 5.145 0.2 5.315
     rect viali -0.085 5.145 0.085 5.315
     via1 0 5.23
+    via2 0 5.23
 
     # Wire quad sources, dummies and bodies
     strap R1 {0 1 3 5 6} -1.5 [ringx R1 -1] [ringx R1 1] -23
