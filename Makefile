@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all venv sim test pytest signoff review clean layout layout-plot
+.PHONY: all venv sim test pytest floating signoff review clean layout layout-plot
 
 all: ctrl
 
@@ -35,10 +35,15 @@ sim: ctrl venv layout
 		--column gain_rel --out doc/response.png --title "Response at the trimmed code, tt, schematic"
 
 # Unit tests of the measurement code, then the whole sign-off
-test: venv ctrl pytest signoff
+test: venv ctrl pytest floating signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
+
+# Nets of the extracted slice with no DC path, which signoff's LVS does not see
+floating: venv layout
+	signoff extract signoff/pf_unit.toml pf_unit
+	$(PYTHON) scripts/floating_nets.py build/extracted/pf_unit.spice --cell pf_unit
 
 signoff: ctrl venv layout
 	signoff run $(CONFIG)

@@ -106,6 +106,7 @@ You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Magic, 
 | `make test` | runs the pytest tests, then `signoff run signoff/filter.toml` over every corner and the mismatch samples, and `signoff run signoff/pf_unit.toml` on the drawn slice |
 | `make review` | runs the design-review benches of doc/design_review.rst |
 | `make layout` | draws the slice into build/layout/pf_unit.gds |
+| `make floating` | extracts the slice and fails on any net that reaches only capacitors |
 | `make layout-plot` | writes doc/pf_unit.png from that GDS, with a Python that has the klayout module ($PYTHON_EXE) |
 
 `signoff` judges every locked row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts are missing the run ends SIGNOFF OPEN, which means that everything that failed is listed in signoff/pending with its reason.

@@ -77,3 +77,7 @@ Fold sources of 160/2 um, tried for a lower fold offset, quadrupled the gate cap
 ## DRC errors in the first slice layout
 
 The first drawing of pf_ota and pf_vb was LVS clean but failed DRC. The fold-source n-wells were drawn per device and left gaps below the well spacing, the gate bars were too narrow to hold their vias, the clamp vias sat on their gates, the MIM top-plate via3 sat closer than 1.34 um to the capacitor plate, and a lone gate contact was under the metal1 minimum area. The fold wells are now merged, the gate bars are wider, the vias are moved, and the lone contact is widened.
+
+## Deep n-well left floating
+
+The first extracted slice had one net, the deep n-well under the quads, that reached only capacitors: 43 fF to VSS and the couplings to the inputs. The well ring's tap came up to metal2, but the metal3 line to VDD had no via2 at its foot. LVS matched, because a well is no device, but every filter operating point needed gmin stepping, and the THD runs at ss_cold took four to six times as long. The via is drawn now, and `make floating` scans the extracted slice for nets that reach only capacitors.
