@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all venv sim test pytest floating signoff review clean layout layout-plot
+.PHONY: all venv sim test pytest extracted floating signoff review clean layout layout-plot
 
 all: ctrl
 
@@ -27,7 +27,7 @@ $(VENV_STAMP):
 	touch $@
 
 # Typical function and AC benches, and the response plots
-sim: ctrl venv layout
+sim: ctrl venv extracted
 	$(SIM) function --corner tt --samples 0
 	$(SIM) trim --corner tt --samples 0
 	$(SIM) atten --corner tt --samples 0
@@ -40,17 +40,26 @@ test: venv ctrl pytest floating signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# Extracted slice with the fingers of each device merged, which the benches simulate
+# Magic writes every finger as a device of its own, and that ran the filter benches 2.7 times slower.
+# The configuration that names the merged netlist can't extract before it exists, so Magic's
+# extraction runs from a bare configuration of the slice written into build.
+extracted: venv layout
+	printf '%s\n' 'kind = "analog"' 'kit = "sky130"' '[library]' 'cells = ["pf_unit"]' \
+		'layout = "build/layout/{cell}.gds"' 'schematic = "circuits/{cell}.spice"' > build/extracted_slice.toml
+	signoff extract build/extracted_slice.toml pf_unit
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pf_unit.spice --out build/extracted/pf_unit_merged.spice
+
 # Nets of the extracted slice with no DC path, which signoff's LVS does not see
-floating: venv layout
-	signoff extract signoff/pf_unit.toml pf_unit
+floating: extracted
 	$(PYTHON) scripts/floating_nets.py build/extracted/pf_unit.spice --cell pf_unit
 
-signoff: ctrl venv layout
+signoff: ctrl venv extracted
 	signoff run $(CONFIG)
 	signoff run signoff/pf_unit.toml
 
 # Design-review benches at the corners that the review names
-review: ctrl venv layout
+review: ctrl venv extracted
 	$(SIM) ota_hd3 --schematic --samples 0
 	$(SIM) ota_noise --schematic --samples 0
 	$(SIM) headroom --schematic --corner ss_hot --samples 0

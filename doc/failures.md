@@ -81,3 +81,7 @@ The first drawing of pf_ota and pf_vb was LVS clean but failed DRC. The fold-sou
 ## Deep n-well left floating
 
 The first extracted slice had one net, the deep n-well under the quads, that reached only capacitors: 43 fF to VSS and the couplings to the inputs. The well ring's tap came up to metal2, but the metal3 line to VDD had no via2 at its foot. LVS matched, because a well is no device, but every filter operating point needed gmin stepping, and the THD runs at ss_cold took four to six times as long. The via is drawn now, and `make floating` scans the extracted slice for nets that reach only capacitors.
+
+## Filter benches 2.7 times slower on the extracted slice
+
+Magic's extraction writes every finger as a device of its own, so a slice of 45 devices became 207, and the 80-finger tail alone 80. The THD bench at tt took 217 s against 80 s on the schematic, and a whole sign-off run would have passed 30 minutes. `make extracted` now merges the parallel fingers of each device into one device with nf fingers, with the drain and source areas added on their own nets, and every bench simulates that netlist. The THD bench then takes 43 s and gives the same THD as the unmerged netlist to 0.001 dB.
