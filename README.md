@@ -52,30 +52,30 @@ signoff/pf_unit.toml checks the slice alone (DRC in KLayout and Magic, LVS in Ne
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from one `signoff run signoff/filter.toml` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with eight fixed-seed mismatch samples at every corner for the two mismatch rows. The extracted-slice column is empty until the filter benches run on the extracted slice.
+Every figure below is from one `signoff run signoff/filter.toml` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with eight fixed-seed mismatch samples at every corner for the two mismatch rows. The tt and worst-corner columns are from the schematic of the slice with estimated wire loads, run before the node capacitors were resized. The last column is from the extracted slice (capacitance only, fingers merged) with the resized node capacitors, while the bias, DAC, logic and ladder wiring stay schematic with estimated loads.
 
-| row | bench | limit | tt | worst corner | extracted slice |
+| row | bench | limit | tt, schematic | worst corner, schematic | extracted slice, tt and worst corner |
 |---|---|---|---|---|---|
-| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.37 dB | 0.39 dB (ss_cold) | not run |
-| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 32.5 dB | 32.3 dB (ss_cold) | not run |
-| passband edge error after trim | trim | at most 4% | 0.21% | 1.17% (ff_hot) | not run |
-| the same over mismatch | trim | at most 4% | | 2.07% (ff_cold sample 4) | not run |
-| chosen code | trim | reported | 12 | 7 (ss_cold, ff_cold) to 19 (ss_hot); 4 to 21 over the samples | not run |
-| untrimmed edge at code 16 | trim | reported | 11.33 MHz | 9.28 (ss_hot) to 13.77 MHz (ss_cold) | not run |
-| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 32.6 dB | 32.2 dB (ss_hot) | not run |
-| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -44.5 dBc | -42.0 dBc (ss_cold) | not run |
-| the same over mismatch | thd | at most -40 dBc | | -21.2 dBc (ss_cold sample 7), missed | not run |
-| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 244 uV | 277 uV (ff_hot) | not run |
-| wake-up | wake | at most 1 us | 0.75 us | 0.83 us (ss_hot) | not run |
-| wake-up, stretch | wake | 0.4 us | 0.75 us, missed | 0.83 us | not run |
-| powered-down VDD current | standby | at most 5 uA | 0.001 uA | 0.13 uA (ff_hot) | not run |
-| active power | power | at most 4 mW | 3.77 mW | | not run |
-| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 1.21 deg | 1.72 deg (ss_hot), missed | not run |
-| common-mode loop phase margin | cmfb_loop | at least 45 deg | 72.1 deg | 67.4 deg (ff_hot) | not run |
-| V_B loop phase margin | vb_loop | at least 45 deg | 69.0 deg | 63.8 deg (ss_cold) | not run |
-| bias replica loop phase margin | bias_loop | at least 45 deg | 67.6 deg | 67.2 deg (ff_cold) | not run |
-| start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.004 mV (ff_hot) | not run |
-| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | below 0.001% | not run |
+| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.37 dB | 0.39 dB (ss_cold) | 0.38 dB at tt, 0.40 dB (ss_cold) |
+| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 32.5 dB | 32.3 dB (ss_cold) | 32.9 dB at tt, 32.6 dB (ss_cold) |
+| passband edge error after trim | trim | at most 4% | 0.21% | 1.17% (ff_hot) | 0.21% at tt, 1.13% (ss_hot) |
+| the same over mismatch | trim | at most 4% | | 2.07% (ff_cold sample 4) | 2.75% (ss_cold sample 1) |
+| chosen code | trim | reported | 12 | 7 (ss_cold, ff_cold) to 19 (ss_hot); 4 to 21 over the samples | 12 at tt, 7 to 19; 4 to 24 over the samples |
+| untrimmed edge at code 16 | trim | reported | 11.33 MHz | 9.28 (ss_hot) to 13.77 MHz (ss_cold) | 11.34 MHz at tt, 9.30 to 13.77 MHz |
+| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 32.6 dB | 32.2 dB (ss_hot) | 33.0 dB at tt, 32.5 dB (ss_hot) |
+| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -44.5 dBc | -42.0 dBc (ss_cold) | -42.9 dBc at tt, -40.6 dBc (ss_cold) |
+| the same over mismatch | thd | at most -40 dBc | | -21.2 dBc (ss_cold sample 7), missed | -27.5 dBc (ss_cold sample 3), 14 of 40 outside, missed |
+| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 244 uV | 277 uV (ff_hot) | 244 uV at tt, 278 uV (ff_hot) |
+| wake-up | wake | at most 1 us | 0.75 us | 0.83 us (ss_hot) | 0.81 us at tt, 0.90 us (ff_cold) |
+| wake-up, stretch | wake | 0.4 us | 0.75 us, missed | 0.83 us | 0.81 us, missed |
+| powered-down VDD current | standby | at most 5 uA | 0.001 uA | 0.13 uA (ff_hot) | 0.001 uA at tt, 0.13 uA (ff_hot) |
+| active power | power | at most 4 mW | 3.77 mW | | 3.76 mW at tt |
+| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 1.21 deg | 1.72 deg (ss_hot), missed | 1.36 deg at tt, 1.91 deg (ss_hot), missed |
+| common-mode loop phase margin | cmfb_loop | at least 45 deg | 72.1 deg | 67.4 deg (ff_hot) | 68.1 deg at tt, 62.8 deg (ff_hot) |
+| V_B loop phase margin | vb_loop | at least 45 deg | 69.0 deg | 63.8 deg (ss_cold) | 68.7 deg at tt, 63.8 deg (ss_cold) |
+| bias replica loop phase margin | bias_loop | at least 45 deg | 67.6 deg | 67.2 deg (ff_cold) | 67.7 deg at tt, 67.2 deg (ff_cold) |
+| start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.004 mV (ff_hot) | below 0.001 mV |
+| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | below 0.001% | below 0.001% |
 
 The model agreement, logic bench, reset test and flow rows are not built yet and stand in signoff/pending, as does the THD row over mismatch.
 
