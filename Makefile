@@ -42,17 +42,14 @@ pytest: venv
 
 # Extracted slice with the fingers of each device merged, which the benches simulate
 # Magic writes every finger as a device of its own, and that ran the filter benches 2.7 times slower.
-# The configuration that names the merged netlist can't extract before it exists, so Magic's
-# extraction runs from a bare configuration of the slice written into build.
+# The configurations in signoff/ name the merged netlist, so Magic's extraction runs from a bare one.
 extracted: venv layout
-	printf '%s\n' 'kind = "analog"' 'kit = "sky130"' '[library]' 'cells = ["pf_unit"]' \
-		'layout = "build/layout/{cell}.gds"' 'schematic = "circuits/{cell}.spice"' > build/extracted_slice.toml
-	signoff extract build/extracted_slice.toml pf_unit
+	signoff extract layout/extract_slice.toml pf_unit
 	$(PYTHON) scripts/merge_fingers.py build/extracted/pf_unit.spice --out build/extracted/pf_unit_merged.spice
 
 # Nets of the extracted slice with no DC path, which signoff's LVS does not see
 floating: extracted
-	$(PYTHON) scripts/floating_nets.py build/extracted/pf_unit.spice --cell pf_unit
+	$(PYTHON) scripts/floating_nets.py build/extracted/pf_unit_merged.spice --cell pf_unit
 
 signoff: ctrl venv extracted
 	signoff run $(CONFIG)

@@ -3,25 +3,16 @@
 
 import argparse
 import sys
-from pathlib import Path
+
+from netlist_text import fail, join_lines, read_netlist
 
 TOOL = "floating_nets.py"
 
 
 def read_cards(text):
     """Join continuation lines and drop comments and blank lines"""
-    cards = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not cards:
-                raise ValueError("continuation line before any card")
-            cards[-1] += " " + stripped[1:]
-        else:
-            cards.append(stripped)
-    return cards
+    cards = (line.strip() for line in join_lines(text))
+    return [card for card in cards if card and not card.startswith("*")]
 
 
 def floating_nets(text, cell):
@@ -55,15 +46,11 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, help="subcircuit to check")
     args = parser.parse_args(argv)
 
-    path = Path(args.netlist)
-    if not path.is_file():
-        print(f"{TOOL}: no netlist at {path}", file=sys.stderr)
-        return 2
+    path, text = read_netlist(TOOL, args.netlist)
     try:
-        found = floating_nets(path.read_text(), args.cell)
+        found = floating_nets(text, args.cell)
     except ValueError as error:
-        print(f"{TOOL}: {path}: {error}", file=sys.stderr)
-        return 2
+        return fail(TOOL, path, error)
     print(f"{TOOL}: read {path}, cell {args.cell}")
     for net in found:
         print(f"{TOOL}: floating net {net}")
