@@ -77,7 +77,7 @@ Every figure below is from one `signoff run signoff/filter.toml` at the five loc
 | start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.004 mV (ff_hot) | below 0.001 mV |
 | start from either rail, tone amplitude | startup | at most 5% | below 0.001% | below 0.001% | below 0.001% |
 
-The model agreement, logic bench, reset test and flow rows are not built yet and stand in signoff/pending, as does the THD row over mismatch.
+The model agreement row is not built yet and stands in signoff/pending, as does the THD row over mismatch. The logic rows are given under Control logic.
 
 ### Unit slice
 
@@ -95,9 +95,38 @@ One slice on the shared bias, from the review benches (`make review`), schematic
 
 The transconductance row runs from signoff/pf_unit.toml, where it must lie between 100 and 285 uS, the range in which a code from 2 to 29 reaches 10 MHz.
 
+## Control logic
+
+pf_ctrl (rtl/pf_ctrl.sv) is combinational, and `make ctrl` synthesises it with Yosys into build/ctrl/pf_ctrl.v, where PD gets a clkinv_4 and PDB a buf_4.
+
+| output | function |
+|---|---|
+| D[4:0] | CODE gated by EN |
+| DB[4:0] | complement of D, all high while EN is low |
+| PD | inverse of EN, high in power-down |
+| PDB | EN |
+
+Two command benches in signoff/filter.toml judge it. Their rows sit at the tt corner alone, because neither bench takes a corner from `signoff`.
+
+The logic bench (scripts/logic_bench.sh) compiles benches/logic/pf_ctrl_tb.sv with Icarus (`-g2012`) around the RTL and the gate netlist side by side. The gate netlist is simulated with the kit's functional cell models (`FUNCTIONAL`, `UNIT_DELAY=#1`). The testbench first holds EN low with CODE unknown, then steps all 32 codes with EN low, and counts every output bit of either view that is X or Z (reset_unknowns). It then drives all 64 combinations of EN and CODE and counts every output bit of either view that differs from its own reference (failures). The script fails when a file or tool is missing, Icarus does not compile, or either figure is not printed exactly once.
+
+The flow bench (scripts/ctrl_flow.sh) takes the RTL through the stock OpenROAD flow in $FLOW_HOME on sky130hd, with flow/pf_ctrl/config.mk and flow/pf_ctrl/pf_ctrl.sdc, and writes everything under the run folder of `signoff`. The die is 50 by 50 um. The flow repairs at a slow corner (ss, 1.6 V, 100 C) and a fast one (ff, 1.95 V, -40 C), because the kit has no 1.7 V view. The constraints time every input-to-output path against a 10 ns virtual clock with 2 ns of input and output delay, a 5% derate (0.95 early, 1.05 late), 0.05 pF on D and DB and 0.3 pF on PD and PDB. After the flow, the final database is timed again with its extracted parasitics and one Liberty view at a time, the slow view for setup and the fast one for hold. scripts/flow_figures.py then reads the DRC errors and antenna nets of the detailed route and the worst slack of each report, and fails on a missing or unreadable report. Note that the flow synthesises and buffers the RTL itself (it adds a buffer on every port), so its cells are not those of build/ctrl/pf_ctrl.v.
+
+| row | figure | limit | result |
+|---|---|---|---|
+| logic_bench | logic.failures | 0 | 0 |
+| logic_reset | logic.reset_unknowns | 0 | 0 |
+| flow_violations | flow.route_violations | 0 | 0 |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 3.862 ns |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 4.437 ns |
+
+These figures are from `signoff sim signoff/filter.toml logic` and `signoff sim signoff/filter.toml flow`, which took about 1 s and 50 s (the flow on two threads). The parser of the flow reports has its own tests in tests/test_flow_figures.py.
+
+The planted fault tests/faults/ctrl_db_ungated.patch takes DB from CODE instead of D. `signoff run signoff/filter.toml --only faults` reported it caught by logic_bench with 160 failing outputs.
+
 ## Use
 
-You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT, and Python 3.11 with its venv module. The first `make sim` or `make test` creates a venv in .venv and installs numpy, scipy, matplotlib and pytest into it. Every Python step of the Makefile runs in that venv, including the post scripts of the benches that `signoff` starts from it. When you run `signoff sim` by hand, put .venv/bin first in your PATH. Delete .venv to build it again.
+You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD with its flow scripts in $FLOW_HOME, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT, and Python 3.11 with its venv module. The first `make sim` or `make test` creates a venv in .venv and installs numpy, scipy, matplotlib and pytest into it. Every Python step of the Makefile runs in that venv, including the post scripts of the benches that `signoff` starts from it. When you run `signoff sim` by hand, put .venv/bin first in your PATH. Delete .venv to build it again.
 
 | command | what it does |
 |---|---|
