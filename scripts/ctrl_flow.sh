@@ -18,6 +18,9 @@ done
 for file in "$config" "$root/flow/pf_ctrl/pf_ctrl.sdc" "$root/rtl/pf_ctrl.sv" "${FLOW_HOME:?FLOW_HOME is not set}/Makefile"; do
   [ -f "$file" ] || { echo "ctrl_flow: $file is missing" >&2; exit 1; }
 done
+
+# Start from an empty folder, so that make reruns every step
+rm -rf "$work"
 mkdir -p "$work"
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES="$threads")
 
@@ -37,6 +40,9 @@ results=$(flow_var RESULTS_DIR)
 logs=$(flow_var LOG_DIR)
 slow_lib=$(flow_var SLOW_LIB_FILES)
 fast_lib=$(flow_var FAST_LIB_FILES)
+for file in "$results/6_final.odb" "$results/6_final.spef" "$slow_lib" "$fast_lib"; do
+  [ -f "$file" ] || { echo "ctrl_flow: '$file' is missing" >&2; exit 1; }
+done
 
 # Time the final database one corner at a time
 sta() {
