@@ -29,5 +29,11 @@ let vin_uvrms = inoise_total*1e6
 let vout_uvrms = onoise_total*1e6
 echo "vin_uvrms = $&vin_uvrms"
 echo "vout_uvrms = $&vout_uvrms"
+
+* Write the input-referred density for the datasheet
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end
