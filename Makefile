@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all venv sim test pytest extracted floating signoff review clean layout layout-plot
+.PHONY: all venv sim test pytest extracted floating signoff review clean layout layout-plot datasheet-plots
 
 all: ctrl
 
@@ -79,3 +79,27 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py --gds build/layout/pf_unit.gds --cell pf_unit --out doc/pf_unit.png --width 700
+
+# Datasheet curves from the extracted slice: the response at every corner at its trimmed code,
+# the input noise density and the wake-up at tt
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+DATASHEET := build/datasheet
+
+datasheet-plots: ctrl venv extracted
+	mkdir -p $(DATASHEET)
+	for corner in $(CORNERS); do \
+		$(SIM) atten --corner $$corner --samples 0 || exit 1; \
+		cp build/signoff/filter.sim.atten/spec/atten/$$corner/response.txt $(DATASHEET)/response_$$corner.txt || exit 1; \
+	done
+	$(SIM) noise --corner tt --samples 0
+	cp build/signoff/filter.sim.noise/spec/noise/tt/noise_density.txt $(DATASHEET)/
+	$(SIM) wake --corner tt --samples 0
+	cp build/signoff/filter.sim.wake/spec/wake/tt/wake.txt $(DATASHEET)/
+	$(PYTHON) scripts/plot_ac.py --dir $(DATASHEET) $(foreach corner,$(CORNERS),--file response_$(corner).txt --label $(corner)) \
+		--column gain_rel --out doc/response_corners.png --title "Response at the trimmed code of each corner, extracted slice"
+	$(PYTHON) scripts/plot_curve.py --file $(DATASHEET)/noise_density.txt --column inoise_spectrum --scale 1e9 \
+		--log --xlabel "Frequency (Hz)" --ylabel "Input noise (nV/rtHz)" \
+		--title "Input-referred noise density at tt, extracted slice" --out doc/noise_density.png
+	$(PYTHON) scripts/plot_curve.py --file $(DATASHEET)/wake.txt --column vdiff --x-scale 1e6 --mark 0.1 --mark 1.1 \
+		--xlabel "Time (us)" --ylabel "Differential output (V)" \
+		--title "Wake-up at tt, EN rises at 0.1 us, extracted slice" --out doc/wake.png
