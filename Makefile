@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all venv sim test pytest extracted floating signoff review clean layout layout-plot
+.PHONY: all venv sim test pytest extracted floating signoff review sweep clean layout layout-plot
 
 all: ctrl
 
@@ -66,6 +66,20 @@ review: ctrl venv extracted
 	$(SIM) headroom --schematic --corner ss_cold --samples 0
 	$(SIM) cmc_rail --corner tt --samples 8
 	$(SIM) fullscale --corner ss_cold --samples 0
+
+# Model passband edge over every code at the five corners, outside make test
+# signoff empties the bench's run folder on every call, so each corner's table is copied out first.
+SWEEP_RUNS := build/signoff/filter.sim.model_sweep/spec/model_sweep
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+sweep: ctrl venv extracted
+	rm -rf build/sweep
+	mkdir -p build/sweep
+	for corner in $(SWEEP_CORNERS); do \
+		$(SIM) model_sweep --corner $$corner --samples 0 || exit 1; \
+		cp $(SWEEP_RUNS)/$$corner/sweep.csv build/sweep/$$corner.csv || exit 1; \
+	done
+	$(PYTHON) -m model.sweep collect --dir build/sweep --csv doc/sweep.csv --png doc/sweep.png
 
 clean:
 	rm -rf build

@@ -126,7 +126,8 @@ def cubic_of_inputs(transfers):
     g3 = {}
     for name in ("a", "b", "sum", "difference"):
         g1, g3[name] = fit_cubic(*transfers[name])
-        if g1 <= 0:
+        # With B inverted the two linear parts cancel, so that slope is near zero and not checked.
+        if name != "difference" and g1 <= 0:
             raise FitError(f"the DC transfer {name} has no positive slope (g1 = {g1:.3g} S)")
     c30, c03 = g3["a"], g3["b"]
     c12 = 0.5 * (g3["sum"] + g3["difference"]) - c30
