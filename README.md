@@ -77,7 +77,7 @@ Every figure below is from one `signoff run signoff/filter.toml` at the five loc
 | start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.004 mV (ff_hot) | below 0.001 mV |
 | start from either rail, tone amplitude | startup | at most 5% | below 0.001% | below 0.001% | below 0.001% |
 
-The model agreement, logic bench, reset test and flow rows are not built yet and stand in signoff/pending, as does the THD row over mismatch.
+The logic bench, reset test and flow rows are not built yet and stand in signoff/pending, as does the THD row over mismatch.
 
 ### Unit slice
 
@@ -95,6 +95,48 @@ One slice on the shared bias, from the review benches (`make review`), schematic
 
 The transconductance row runs from signoff/pf_unit.toml, where it must lie between 100 and 285 uS, the range in which a code from 2 to 29 reaches 10 MHz.
 
+## Model
+
+The package model/ is a numpy and scipy model of the ladder. It writes the node equations of the input node, nodes 1, 4 and 3 and the floating C2 as C dx/dt + G x = b vs, with the four slices and their crossed inputs as in the ladder diagram. It gives the AC response and the passband edge with the definition of the trim bench, the input-referred noise from 0.1 to 10 MHz as the noise bench integrates it, THD at 2 MHz and 200 mV peak by harmonic balance, and the stopband attenuation from 2.5 times the edge to 100 MHz.
+
+The model takes every number from parameter benches that it runs at the same corner on the same netlists as the transistor benches, with the extracted slice on the shared bias. No number is read back from an earlier run.
+
+| parameter | deck in benches/model | how it is taken |
+|---|---|---|
+| G of input A and of input B, each code | slice_ac.sp | differential output current over input voltage at 100 kHz, outputs held at VCM |
+| excess delay of G | slice_ac.sp | imaginary part of the transadmittance at 10 MHz |
+| input capacitance and conductance of each input | slice_ac.sp | input admittance at 10 MHz |
+| output conductance and capacitance | slice_ac.sp | output admittance at 100 kHz and 10 MHz, inputs held |
+| third-order coefficients | slice_dc.sp | fit of i = g1 v + g3 v³ + g5 v⁵ to four DC transfers (A alone, B alone, both, B inverted), which also give the two cross terms |
+| input noise density of each input | slice_noise.sp | .noise from 0.1 to 10 MHz, 20 points a decade |
+| node capacitors and source resistance | node_caps.sp | every MIM device and wire load of pf_ladder and the load of the testbench harness, with the sizes of circuits/pf_filter.spice, each on its own probe |
+| trimmed code and transistor response | filter_ac.sp | the trim search of benches/trim.inc, then an AC run at 100 points a decade |
+
+The excess delay is needed. It is about 0.5 ns (2 degrees at 10 MHz), and without it the model's edge came out 12% below the transistor filter at ff_hot, because the added phase raises the Q of the ladder. From the same ff_hot parameter runs, leaving out the slice capacitances moves the edge by 9% and leaving out the output conductance by 0.6%.
+
+The bench `model` of signoff/filter.toml runs all of this at one corner in about 40 to 100 CPU-seconds, two ngspice runs at a time with one thread each, and prints model.fp_err_pct, the distance of the model's edge from the transistor filter's at the trimmed code. You run it at one corner with
+
+    PATH=$PWD/.venv/bin:$PATH signoff sim signoff/filter.toml model --corner tt --samples 0
+
+and the whole code range at the five corners with `make sweep`, which writes doc/sweep.csv and doc/sweep.png. A corner at which no code lands within 4% of 10 MHz is marked so in both.
+
+Figures from the model, from `signoff sim signoff/filter.toml model --samples 0` run at each corner in turn on the extracted slice (capacitance only, fingers merged), with pf_dac, pf_bias and pf_ctrl as schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| trimmed code | 12 | 7 | 19 | 7 | 17 |
+| transistor edge, MHz | 10.021 | 9.960 | 10.113 | 10.058 | 10.110 |
+| model edge, MHz | 10.010 | 9.934 | 10.102 | 10.011 | 10.095 |
+| model against transistor (limit 3%) | 0.12% | 0.27% | 0.11% | 0.47% | 0.15% |
+| input noise, 0.1 to 10 MHz, uV | 243.5 | 210.9 | 227.8 | 247.8 | 276.9 |
+| THD, dBc | -47.1 | -45.8 | -49.2 | -45.0 | -45.9 |
+| stopband, dB | 32.8 | 32.6 | 32.3 | 33.3 | 33.1 |
+| G at the trimmed code, uS | 157.4 | 175.7 | 173.9 | 145.4 | 141.4 |
+
+The model's noise lies within 1% of the noise bench at tt and ff_hot in the results table above. Its THD comes from DC coefficients alone and reads 4 dB better than the thd bench at tt and 5 dB better at ss_cold, so the model does not stand in for the thd bench. The tests of the model are in tests/test_model.py and run with `make pytest`.
+
+![Passband edge against code](doc/sweep.png)
+
 ## Use
 
 You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Magic, Netgen, KLayout, the sky130A kit under $PDK_ROOT, and Python 3.11 with its venv module. The first `make sim` or `make test` creates a venv in .venv and installs numpy, scipy, matplotlib and pytest into it. Every Python step of the Makefile runs in that venv, including the post scripts of the benches that `signoff` starts from it. When you run `signoff sim` by hand, put .venv/bin first in your PATH. Delete .venv to build it again.
@@ -105,6 +147,7 @@ You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Magic, 
 | `make sim` | synthesises pf_ctrl, draws the slice, runs the typical function, trim and AC benches, and writes doc/response.png |
 | `make test` | runs the pytest tests, then `signoff run signoff/filter.toml` over every corner and the mismatch samples, and `signoff run signoff/pf_unit.toml` on the drawn slice |
 | `make review` | runs the design-review benches of doc/design_review.rst |
+| `make sweep` | runs the model's parameter benches at the five corners and writes doc/sweep.csv and doc/sweep.png |
 | `make layout` | draws the slice into build/layout/pf_unit.gds |
 | `make floating` | extracts the slice and fails on any net that reaches only capacitors |
 | `make layout-plot` | writes doc/pf_unit.png from that GDS, with a Python that has the klayout module ($PYTHON_EXE) |
