@@ -89,7 +89,7 @@ def run(corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="ladder model against the transistor filter at the corner that signoff sets")
     parser.parse_args(argv)
     try:
         corner = spice.Corner.from_environment()
