@@ -64,7 +64,7 @@ review: ctrl venv extracted
 	$(SIM) cmc_rail --corner tt --samples 8
 	$(SIM) fullscale --corner ss_cold --samples 0
 
-# Model passband edge over every code at the five corners, outside make test
+# Model passband edge over every code at the five corners, and THD against amplitude, outside make test
 # signoff empties the bench's run folder on every call, so each corner's table is copied out first.
 SWEEP_RUNS := build/signoff/filter.sim.model_sweep/spec/model_sweep
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
@@ -75,8 +75,10 @@ sweep: ctrl venv extracted
 	for corner in $(SWEEP_CORNERS); do \
 		$(SIM) model_sweep --corner $$corner --samples 0 || exit 1; \
 		cp $(SWEEP_RUNS)/$$corner/sweep.csv build/sweep/$$corner.csv || exit 1; \
+		cp $(SWEEP_RUNS)/$$corner/thd.csv build/sweep/$${corner}_thd.csv || exit 1; \
 	done
-	$(PYTHON) -m model.sweep collect --dir build/sweep --csv doc/sweep.csv --png doc/sweep.png
+	$(PYTHON) -m model.sweep collect --dir build/sweep --csv doc/sweep.csv --png doc/sweep.png \
+		--thd-csv doc/thd_amplitude.csv --thd-png doc/thd_amplitude.png
 
 clean:
 	rm -rf build
