@@ -52,6 +52,8 @@ signoff/pf_unit.toml checks the slice alone (DRC in KLayout and Magic, LVS in Ne
 
 ## Results
 
+The datasheet, doc/datasheet.md, gives every row with its margin, the trim, the power-down sequence and the main curves.
+
 Every figure below is from one `signoff run signoff/filter.toml` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with eight fixed-seed mismatch samples at every corner for the two mismatch rows. The tt and worst-corner columns are from the schematic of the slice with estimated wire loads, run before the node capacitors were resized. The last column is from the extracted slice (capacitance only, fingers merged) with the resized node capacitors, while the bias, DAC, logic and ladder wiring stay schematic with estimated loads.
 
 | row | bench | limit | tt, schematic | worst corner, schematic | extracted slice, tt and worst corner |
@@ -77,7 +79,7 @@ Every figure below is from one `signoff run signoff/filter.toml` at the five loc
 | start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.004 mV (ff_hot) | below 0.001 mV |
 | start from either rail, tone amplitude | startup | at most 5% | below 0.001% | below 0.001% | below 0.001% |
 
-The THD row over mismatch is missed and stands in signoff/pending. The logic rows are given under Control logic, and the model agreement row under Model.
+The THD row over mismatch is missed and stands in signoff/pending. The logic rows are given under Control logic, and the model agreement row under Model. A whole run of the extracted slice repeated every figure of the last column to the digits shown, in 7 minutes of wall time and 47 CPU-minutes on 8 cores (`make signoff`, spec group 395 s).
 
 ### Unit slice
 
@@ -147,7 +149,7 @@ The bench `model` of signoff/filter.toml runs all of this at one corner in about
 
     PATH=$PWD/.venv/bin:$PATH signoff sim signoff/filter.toml model --corner tt --samples 0
 
-and the whole code range at the five corners with `make sweep`, which writes doc/sweep.csv and doc/sweep.png. A corner at which no code lands within 4% of 10 MHz is marked so in both.
+and the whole code range at the five corners with `make sweep`, which writes doc/sweep.csv and doc/sweep.png, and the model's THD against amplitude at the trimmed code of each corner into doc/thd_amplitude.csv and doc/thd_amplitude.png. A corner at which no code lands within 4% of 10 MHz is marked so in both.
 
 Figures from the model, from `signoff sim signoff/filter.toml model --samples 0` run at each corner in turn on the extracted slice (capacitance only, fingers merged), with pf_dac, pf_bias and pf_ctrl as schematic:
 
@@ -176,7 +178,8 @@ You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Icarus 
 | `make sim` | synthesises pf_ctrl, draws the slice, runs the typical function, trim and AC benches, and writes doc/response.png |
 | `make test` | runs the pytest tests, then `signoff run signoff/filter.toml` over every corner and the mismatch samples, and `signoff run signoff/pf_unit.toml` on the drawn slice |
 | `make review` | runs the design-review benches of doc/design_review.rst |
-| `make sweep` | runs the model's parameter benches at the five corners and writes doc/sweep.csv and doc/sweep.png |
+| `make sweep` | runs the model's parameter benches at the five corners and writes doc/sweep.csv, doc/sweep.png, doc/thd_amplitude.csv and doc/thd_amplitude.png |
+| `make datasheet-plots` | runs the response at each corner, the noise density and the wake-up at tt, and writes their PNGs into doc/ |
 | `make layout` | draws the slice into build/layout/pf_unit.gds |
 | `make floating` | extracts the slice and fails on any net that reaches only capacitors |
 | `make layout-plot` | writes doc/pf_unit.png from that GDS, with a Python that has the klayout module ($PYTHON_EXE) |
@@ -187,6 +190,7 @@ You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Icarus 
 
 ## Documents
 
+- doc/datasheet.md: the release document, with every figure, its margin and the run that made it.
 - doc/design_review.rst: the failing cases found in the plan, their fixes and the runs that cover them.
 - doc/failures.md: the design failures met on the way, with cause and fix.
 - signoff/pending: every unmet row and every part not built yet.

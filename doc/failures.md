@@ -85,3 +85,11 @@ The first extracted slice had one net, the deep n-well under the quads, that rea
 ## Filter benches 2.7 times slower on the extracted slice
 
 Magic's extraction writes every finger as a device of its own, so a slice of 45 devices became 207, and the 80-finger tail alone 80. The THD bench at tt took 217 s against 80 s on the schematic, and a whole sign-off run would have passed 30 minutes. `make extracted` now merges the parallel fingers of each device into one device with nf fingers, with the drain and source areas added on their own nets, and every bench simulates that netlist. The THD bench then takes 43 s and gives the same THD as the unmerged netlist to 0.001 dB.
+
+## Model edge 12% low at ff_hot
+
+The first ladder model took each slice's transconductance as a real number, and its passband edge came out 12% below the transistor filter at ff_hot. The slice's transadmittance at 10 MHz has an imaginary part that amounts to an excess delay of about 0.5 ns, or 2 degrees of extra phase, and that phase raises the Q of the ladder. The model now takes the delay of each input from the slice AC deck, and the edge agrees within 0.5% at every corner.
+
+## Noise density not written
+
+The first version of the noise bench that wrote its density asked for the plot noise1, which ngspice had not made under that name after the trim search's AC runs, so the run failed. The bench now steps back from the totals to the previous plot, which holds the spectrum.
