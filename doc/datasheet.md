@@ -85,7 +85,15 @@ The control logic meets its bench and flow rows: no failures of the self-checkin
 
 ### Passband gain over mismatch
 
-The thd bench prints the output amplitude of its 2 MHz tone of 200 mV peak at the trimmed code as thd.tone_mv. Over the eight mismatch samples, run by `signoff sim signoff/filter.toml thd --samples 8` on the extracted slice, the tone moves by -0.59 to +0.47 dB around the nominal run at tt (184.1 to 207.9 mV against 197.0 mV) and by -0.82 to +0.40 dB at ss_cold (179.3 to 206.3 mV against 197.1 mV). The other three corners were not run for this figure.
+The thd bench prints the output amplitude of its 2 MHz tone of 200 mV peak at the trimmed code as thd.tone_mv. The table gives the eight mismatch samples of one `signoff run signoff/filter.toml` (in .ci/run on a clean clone) on the extracted slice, each corner against its own nominal run. The lowest, 162.0 mV at ff_cold sample 6, has -43.1 dBc of THD, so it is a spread of the gain between slices and not compression; the samples that fail the THD row read high or near nominal (ff_cold sample 3: 213.1 mV at -32.7 dBc).
+
+| corner | nominal | lowest and highest sample | spread |
+|---|---|---|---|
+| tt | 197.0 mV | 184.1 to 207.9 mV | -0.59 to +0.47 dB |
+| ss_cold | 197.1 mV | 179.3 to 206.3 mV | -0.82 to +0.40 dB |
+| ss_hot | 197.3 mV | 181.3 to 206.4 mV | -0.73 to +0.39 dB |
+| ff_cold | 194.2 mV | 162.0 to 213.1 mV | -1.58 to +0.81 dB |
+| ff_hot | 196.5 mV | 181.6 to 211.2 mV | -0.68 to +0.62 dB |
 
 ## Trim
 
