@@ -93,3 +93,7 @@ The first ladder model took each slice's transconductance as a real number, and 
 ## Noise density not written
 
 The first version of the noise bench that wrote its density asked for the plot noise1, which ngspice had not made under that name after the trim search's AC runs, so the run failed. The bench now steps back from the totals to the previous plot, which holds the spectrum.
+
+## Fold headroom mended at the cost of THD over mismatch
+
+The fold sources had -5 mV of Vds over Vdsat at the ff_cold tone peaks and the PMOS cascodes 22 mV at ss_hot, because the VPC line's resistor drop came from a flat current and followed the res_high_po corner. Two copies of the V_GS/R_X current in the VPC line, with the resistor lengthened from 76 to 87 um (w=2), gave at least 26 mV to the fold sources and 31 mV to the cascodes at every corner (`headroom --schematic`). But less of the signal current was then lost in the fold sources: at ss_cold and code 7 the slice's transconductance rose from 175.7 to 178.5 uS and its output conductance fell from 0.627 to 0.543 uS (`model` bench). The untrimmed edge at code 16 rose by 1.4% at tt and 3.5% at ss_cold, the noise at ff_hot rose from 278 to 287 uV because the trim chose code 16 in place of 17, and in `thd` THD over mismatch failed in 53 of 80 samples (seeds 1 and 2, 8 samples at each corner) against 30 of 80 without the change. The change was not kept; the fold headroom stays listed as review_R7 with this attempt.
