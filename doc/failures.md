@@ -94,6 +94,17 @@ The first ladder model took each slice's transconductance as a real number, and 
 
 The first version of the noise bench that wrote its density asked for the plot noise1, which ngspice had not made under that name after the trim search's AC runs, so the run failed. The bench now steps back from the totals to the previous plot, which holds the spectrum.
 
-## Fold headroom mended at the cost of THD over mismatch
+## Fold headroom mended at the cost of noise
 
-The fold sources had -5 mV of Vds over Vdsat at the ff_cold tone peaks and the PMOS cascodes 22 mV at ss_hot, because the VPC line's resistor drop came from a flat current and followed the res_high_po corner. Two copies of the V_GS/R_X current in the VPC line, with the resistor lengthened from 76 to 87 um (w=2), gave at least 26 mV to the fold sources and 31 mV to the cascodes at every corner (`headroom --schematic`). But less of the signal current was then lost in the fold sources: at ss_cold and code 7 the slice's transconductance rose from 175.7 to 178.5 uS and its output conductance fell from 0.627 to 0.543 uS (`model` bench). The untrimmed edge at code 16 rose by 1.4% at tt and 3.5% at ss_cold, the noise at ff_hot rose from 278 to 287 uV because the trim chose code 16 in place of 17, and in `thd` THD over mismatch failed in 53 of 80 samples (seeds 1 and 2, 8 samples at each corner) against 30 of 80 without the change. The change was not kept; the fold headroom stays listed as review_R7 with this attempt.
+The fold sources had -5 mV of Vds over Vdsat at the ff_cold tone peaks and the PMOS cascodes 22 mV at ss_hot, because the VPC line's resistor drop came from a flat current and followed the res_high_po corner. Two changes to the line's current mended the headroom (`headroom --schematic`, least margin at the peaks):
+
+| VPC line current | XPCR | fold sources, least | PMOS cascodes at ss_hot |
+|---|---|---|---|
+| flat, as drawn | 76 um | -5 mV (ff_cold) | 22 mV |
+| flat and two copies of the V_GS/R_X current | 87 um | 26 mV (ff_hot) | 31 mV |
+| flat and one copy | 83 um | -1 mV (ff_cold) | 35 mV |
+| half flat, half (VDD - V_GS)/R | 87 um | 23 mV (ss_cold) | 41 mV |
+
+But the fold sources then lost less signal current, so the slice transconductance rose where their margin rose (at ss_cold and code 7 from 175.7 to 178.5 uS, and the output conductance fell from 0.627 to 0.543 uS, in the `model` bench for the first change). The trim then chose lower codes, hence a lower V_B, and the input-referred noise rose at ff_hot: with the first change the trim chose code 16 in place of 17 and the noise was 287 uV, and with the last one code 15, an untrimmed edge of 10.19 against 9.87 MHz at code 16, and 294 uV, against 278 uV as drawn and a limit of 300 uV. Every binding row but THD over mismatch, which fails as drawn too, held in a whole run of the last change (`make signoff`). Neither change was kept, and the fold headroom stays listed as review_R7 with these three attempts.
+
+THD over mismatch could not judge the changes. Adding devices to the netlist changes the mismatch draws of the devices after them, so the eight samples are new parts. Two idle devices added to the drawn circuit, which leave every nominal figure as it was, took the THD failures over seeds 1 and 2 (80 samples) from 30 to 44, while the first change gave 53 and the last 52.
