@@ -79,7 +79,7 @@ The model's THD uses the DC third-order coefficients of the slice alone, so it r
 
 Two stretch goals are missed. The wake-up takes 0.78 to 0.90 us against 0.4 us, and the unit integrator's phase error at 10 MHz with a 1 pF load is 1.36 deg at tt and 1.91 deg at ss_hot against 1.5 deg.
 
-The THD over mismatch is missed. 14 of the 40 samples exceed -40 dBc, and the worst is -27.5 dBc at ss_cold. The failing samples compress at the tone peaks, because each slice's V_B spreads by about 7% within a sample and the node offsets reach 20 to 45 mV, which takes the quad devices near cut-off at the cold corners. Three design changes have been tried, and the row stays open.
+The THD over mismatch is missed. 14 of the 40 samples exceed -40 dBc, and the worst is -27.5 dBc at ss_cold. The failing samples compress at the tone peaks, because each slice's V_B spreads by about 7% within a sample and the node offsets reach 20 to 45 mV, which takes the quad devices near cut-off at the cold corners. Another draw of the eight samples (`signoff sim signoff/filter.toml thd --samples 8 --seed 2`) gave 16 of 40 outside, the worst -27.3 dBc at ss_cold. Three design changes have been tried, and the row stays open.
 
 The control logic meets its bench and flow rows: no failures of the self-checking bench over all 64 input combinations, no unknown outputs while EN is low, no routing or DRC violations in the stock OpenROAD flow, and 3.86 ns of setup slack (slow corner) and 4.44 ns of hold slack (fast corner) against a 10 ns virtual clock with a 5% derate.
 
