@@ -105,6 +105,6 @@ The fold sources had -5 mV of Vds over Vdsat at the ff_cold tone peaks and the P
 | flat and one copy | 83 um | -1 mV (ff_cold) | 35 mV |
 | half flat, half (VDD - V_GS)/R | 87 um | 23 mV (ss_cold) | 41 mV |
 
-But the fold sources then lost less signal current, so the slice transconductance rose where their margin rose (at ss_cold and code 7 from 175.7 to 178.5 uS, and the output conductance fell from 0.627 to 0.543 uS, in the `model` bench for the first change). The trim then chose lower codes, hence a lower V_B, and the input-referred noise rose at ff_hot: with the first change the trim chose code 16 in place of 17 and the noise was 287 uV, and with the last one code 15, an untrimmed edge of 10.19 against 9.87 MHz at code 16, and 294 uV, against 278 uV as drawn and a limit of 300 uV. Every binding row but THD over mismatch, which fails as drawn too, held in a whole run of the last change (`make signoff`). Neither change was kept, and the fold headroom stays listed as review_R7 with these three attempts.
+But the fold sources then lost less signal current, so the slice transconductance rose where their margin rose (at ss_cold and code 7 from 175.7 to 178.5 uS, and the output conductance fell from 0.627 to 0.543 uS, in the `model` bench for the first change). The trim then chose lower codes, hence a lower V_B, and the input-referred noise rose at ff_hot (at a fixed code the last change was 3 uV quieter than the drawn circuit): with the first change the trim chose code 16 in place of 17 and the noise was 287 uV, and with the last one code 15, an untrimmed edge of 10.19 against 9.87 MHz at code 16, and 294 uV, against 278 uV as drawn and a limit of 300 uV. Every binding row but THD over mismatch, which fails as drawn too, held in a whole run of the last change (`make signoff`). Neither change was kept, and the fold headroom stays listed as review_R7 with these three attempts.
 
-THD over mismatch could not judge the changes. Adding devices to the netlist changed the mismatch draws, so the eight samples were new parts. Two idle devices added to the drawn circuit, which left the nominal THD at every corner as it was, took the THD failures over seeds 1 and 2 (80 samples) from 30 to 44, while the first change gave 53 and the last 52.
+THD over mismatch could not judge the changes. Adding devices to the netlist changed the mismatch draws, so the eight samples were new parts. Two idle devices added to the drawn circuit, which left the nominal THD at every corner as it was, took the THD failures over seeds 1 and 2 (80 samples) from 30 to 44, while the first change gave 53 and the last 52. With four idle devices in place of the last change's four, ss_cold matched the last change within 1 dB per sample.
