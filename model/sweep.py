@@ -66,12 +66,16 @@ def write_rows(path, rows, fields=FIELDS):
         writer.writerows(rows)
 
 
-def read_thd_rows(path):
+def load_rows(path, what):
     path = Path(path)
     if not path.is_file():
-        raise spice.SimulationError(f"no THD result {path}")
+        raise spice.SimulationError(f"no {what} result {path}")
     with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+        return list(csv.DictReader(handle))
+
+
+def read_thd_rows(path):
+    rows = load_rows(path, "THD")
     if not rows or set(rows[0]) != set(THD_FIELDS):
         raise spice.SimulationError(f"{path}: not a THD table")
     for row in rows:
@@ -81,11 +85,7 @@ def read_thd_rows(path):
 
 
 def read_rows(path):
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"no sweep result {path}")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+    rows = load_rows(path, "sweep")
     codes = sorted(int(row["code"]) for row in rows)
     if codes != list(parameters.CODES):
         raise spice.SimulationError(f"{path}: the sweep does not hold every code from 0 to 31")

@@ -8,11 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import waves  # noqa: E402
+import plotting  # noqa: E402
 
 TOOL = "plot_ac.py"
-WIDTH_INCHES = 6.4
-HEIGHT_INCHES = 4.0
-DPI = 100
 
 
 def parse_args(argv):
@@ -44,39 +42,24 @@ def load_curve(path, column):
 
 
 def draw(args):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as pyplot
-        from matplotlib.ticker import EngFormatter
-    except ImportError as error:
-        raise waves.WaveError(f"matplotlib is needed for the plot ({error})") from None
+    plot = plotting.pyplot()
+    from matplotlib.ticker import EngFormatter
 
     # Read every curve before drawing
     folder = Path(args.dir) if args.dir else Path.cwd()
     curves = [load_curve(folder / name, args.column) for name in args.file]
 
     # Draw the curves
-    figure, axes = pyplot.subplots(figsize=(WIDTH_INCHES, HEIGHT_INCHES), dpi=DPI)
+    figure, axes = plotting.new_figure(plot)
     labels = args.label or [None] * len(curves)
     for (frequency, gain), label in zip(curves, labels):
         axes.semilogx(frequency, gain, label=label)
     axes.xaxis.set_major_formatter(EngFormatter(unit="Hz"))
     axes.set_xlabel("Frequency")
     axes.set_ylabel("Gain (dB)")
-    axes.grid(True, which="both", linewidth=0.5, alpha=0.6)
-    if args.title:
-        axes.set_title(args.title)
     if args.label:
         axes.legend()
-    figure.tight_layout()
-
-    # Write the PNG
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=DPI)
-    pyplot.close(figure)
-    waves.note(TOOL, f"wrote {out}")
+    plotting.finish(plot, figure, axes, args.title, args.out, TOOL)
     return []
 
 

@@ -8,11 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import waves  # noqa: E402
+import plotting  # noqa: E402
 
 TOOL = "plot_curve.py"
-WIDTH_INCHES = 6.4
-HEIGHT_INCHES = 4.0
-DPI = 100
 
 
 def parse_args(argv):
@@ -35,12 +33,7 @@ def parse_args(argv):
 
 
 def draw(args):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as pyplot
-    except ImportError as error:
-        raise waves.WaveError(f"matplotlib is needed for the plot ({error})") from None
+    plot = plotting.pyplot()
 
     # Read the curve
     table = waves.read_table(args.file)
@@ -51,7 +44,7 @@ def draw(args):
     waves.note(TOOL, f"read {len(table)} points from {args.file}")
 
     # Draw it
-    figure, axes = pyplot.subplots(figsize=(WIDTH_INCHES, HEIGHT_INCHES), dpi=DPI)
+    figure, axes = plotting.new_figure(plot)
     if args.log:
         axes.loglog(x, y)
     else:
@@ -60,17 +53,7 @@ def draw(args):
         axes.axvline(value, linestyle="--", linewidth=0.8, color="gray")
     axes.set_xlabel(args.xlabel)
     axes.set_ylabel(args.ylabel)
-    axes.grid(True, which="both", linewidth=0.5, alpha=0.6)
-    if args.title:
-        axes.set_title(args.title)
-    figure.tight_layout()
-
-    # Write the PNG
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=DPI)
-    pyplot.close(figure)
-    waves.note(TOOL, f"wrote {out}")
+    plotting.finish(plot, figure, axes, args.title, args.out, TOOL)
     return []
 
 
