@@ -18,8 +18,8 @@ rsn cm inn 200
 
 * filter with each common-mode loop opened by a probe
 .include $ROOT/circuits/pf_filter.spice
-xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn pd pdb vdd 0 pf_support
-xl inp inn outp outn v1p v1n v4p v4n cmc1 cmo1 cmc3 cmo3 cmc4 cmo4 vcm vtail vpb vpc vnb vnc vicp vicn pd pdb vdd 0 pf_ladder
+xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
+xl inp inn outp outn v1p v1n v4p v4n cmc1 cmo1 cmc3 cmo3 cmc4 cmo4 srg1 sro1 srg3 sro3 srg4 sro4 vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_ladder
 cl1 outp 0 0.52p
 cl2 outn 0 0.52p
 
@@ -30,6 +30,12 @@ vp3 cmc3 cmo3 dc 0 ac 0
 ip3 0 cmo3 dc 0 ac 0
 vp4 cmc4 cmo4 dc 0 ac 0
 ip4 0 cmo4 dc 0 ac 0
+vs1 srg1 sro1 dc 0 ac 0
+is1 0 sro1 dc 0 ac 0
+vs3 srg3 sro3 dc 0 ac 0
+is3 0 sro3 dc 0 ac 0
+vs4 srg4 sro4 dc 0 ac 0
+is4 0 sro4 dc 0 ac 0
 
 * current kicks for the closed-loop check, one node at a time
 ik1 0 cmo1 dc 0 pulse(0 2u 0.3u 1n 1n 20n 10)
@@ -66,6 +72,31 @@ foreach node 1 3 4
   let pm = 180 - abs(phc)
   let dc_gain = real(loop[0])
   echo "node $node: unity at $&fc Hz, margin $&pm deg, low-frequency gain $&dc_gain"
+  if pm < const.worst
+    let const.worst = pm
+  end
+end
+
+* Open each fold servo the same way, between its amplifier output SRO and the pull gate SRG
+foreach node 1 3 4
+  alter vs$node acmag = 1
+  ac dec 40 1k 2G
+  let vy = v(srg$node)
+  set vplot = $curplot
+  alter vs$node acmag = 0
+  alter is$node acmag = 1
+  ac dec 40 1k 2G
+  alter is$node acmag = 0
+  let ixy = -i(vs$node)
+  let loop = 1/({$vplot}.vy + ixy) - 1
+  let mag = abs(loop)
+  let pm = 0
+  meas ac fc when mag=1 fall=1
+  let phase = 180/pi*ph(loop)
+  meas ac phc find phase at=fc
+  let pm = 180 - abs(phc)
+  let dc_gain = real(loop[0])
+  echo "servo $node: unity at $&fc Hz, margin $&pm deg, low-frequency gain $&dc_gain"
   if pm < const.worst
     let const.worst = pm
   end

@@ -1,6 +1,6 @@
 * Bias distribution with power-down clamps
 
-.subckt pf_bias IREF ICF PD PDB VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VGRO VGRI VPAO VPAI VDD VSS
+.subckt pf_bias IREF ICF PD PDB FC FCB VFPR VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VGRO VGRI VPAO VPAI VDD VSS
 
 * IREF master, four 2.5 uA units; it keeps its current in power-down
 XM IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
@@ -14,9 +14,9 @@ XPBS VPB VNB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 p
 XPBD VPB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XPBC VPB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* VNL line, wide diode for sinks with 0.1 V of Vdsat
-XNLS VNL VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XNLD VNL VNL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
+* VNL line, 5 uA into a wide diode for sinks with 0.1 V of Vdsat
+XNLS VNL VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNLD VNL VNL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XNLC VNL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * VPC line, fold cascode gate a diode and a resistor drop below VDD
@@ -27,10 +27,10 @@ XPCD PCA PCA VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=84
 XPCR PCA VPC VSS sky130_fd_pr__res_high_po w=2 l=76
 XPCC VPC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* VNC line, NMOS cascode replica on 0.6 V of res_high_po
-XNCS VNC VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XNCD VNC VNC NCR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XNCR NCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=46
+* VNC line, 5 uA into an NMOS cascode replica on 0.6 V of res_high_po
+XNCS VNC VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNCD VNC VNC NCR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNCR NCR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=92
 XNCC VNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * current of the overdrive reference, V_GS/R_X: a flat 10 uA less the current of a diode that
@@ -47,13 +47,13 @@ XCP CP CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 * overdrive reference: equal lvt devices whose gates differ by a = R_A * 5 uA
 * With I_q = 4 I_p the overdrive of XRP equals a, and EG sinks I_a = k a^2.
 XRS GQ CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=62
+XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=61.8
 XRK EG CX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XRP EG EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XRQ VPAO GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XRP EG EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
+XRQ VPAO GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
 XRD VPAO VPAO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XRM EG VPAI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XRU EG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XRU EG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XRC VPAO PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XREC EG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
@@ -61,7 +61,7 @@ XREC EG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 
 * Their sum, scaled to the quads, is the tail of every slice, so a holds at every corner and code.
 * The drains go to VDD and the currents are copied from the sinks, so the replica stays saturated.
 XGA VDD VCM RS1 RS1 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
-XGAS RS1 EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XGAS RS1 EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
 XGB VDD VCM RS2 RS2 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
 XGBS RS2 VGRI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 
@@ -79,24 +79,24 @@ XGL2 VGRO GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4
 XGC VGRO VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XGRC VGRO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* tail line: copies of both replica sinks, times 1.1, into four fingers of the tail
-* The quads are 5.4 times the replica devices, so the slice tail of 80 fingers is 22 replica currents.
-XGAC DT EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+* tail line: copies of both replica sinks, times 0.965, into four fingers of the tail
+* The quads are 4.74 times the replica devices, so the slice tail of 80 fingers is 19 replica currents.
+XGAC DT EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
 XGBC DK VGRI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 XDT DT DT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
-XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=1 nf=2 ad=2.6 as=2.6 pd=19 ps=19
+XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=7.72 l=1 nf=2 ad=2.2 as=2.2 pd=17 ps=17
 XDK DT VNL DK VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23 as=23 pd=166 ps=166
 XTD TDK VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
 XTDK VTAIL VNL TDK VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23 as=23 pd=166 ps=166
 XDTC DT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XTLC VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* I_CF diode for the DAC output, twice the sinks at Q, and the PMOS copy of half of it
+* I_CF diode for the DAC output, twice the sinks at Q, and the PMOS line at a quarter of it
 XICD ICF ICF VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=8 ad=28 as=28 pd=200 ps=200
 XICR ICF PDB VICN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XICC VICN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=4 ad=14 as=14 pd=100 ps=100
-XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=17 ps=17
+XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=7 as=7 pd=50 ps=50
+XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XIPC VICP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * DAC source line, four cascoded unit stacks of the DAC fed 4 uA, so that code 0 gives 12 unit currents
@@ -116,11 +116,12 @@ XDCS VPCD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.7 
 XDCD VPCD VPCD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XDCC VPCD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* fast-charge pulse FC, high for about 150 ns after EN rises
-* TD is held at VDD in power-down and falls on 2.5 uA into 0.45 pF once the bias starts.
+* fast-charge pulse FC, high for about 250 ns after EN rises
+* TD is held at VDD in power-down and falls on 2.5 uA into 0.72 pF once the bias starts.
+* The pulse outlasts the VPB line's start by about 100 ns, so that the servo preset settles.
 XFTP TD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XFTN TD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XFTC TD VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XFTC TD VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 XFI1P TDN TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XFI1N TDN TD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
 XFN1P FCM TDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -152,6 +153,13 @@ XTLSB BTL1 DT VDD VDD sky130_fd_pr__pfet_01v8 w=34.4 l=1 nf=8 ad=10 as=10 pd=75 
 XTLS2 VTAIL FCB BTL1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XTDB BTL2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23 as=23 pd=170 ps=170
 XTD2 VTAIL FC BTL2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* servo preset line: 20 times the slices' pull device, fed 32 uA while FC is high
+* The 1.6 uA a unit is above the pulls' own 0.8 to 1.3 uA, because a preset on the high side wakes
+* the filter faster. The line charges the servo capacitors in about 70 ns and draws nothing after.
+XFRS FRS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=2 nf=2 ad=3.7 as=3.7 pd=27 ps=27
+XFRW VFPR FCB FRS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XFRD VFPR VFPR VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=8 nf=2 ad=1.2 as=2.4 pd=9.6 ps=19
 
 * VCM at 0.58 VDD from res_high_po, cut in power-down
 * Set low for the PMOS cascodes at the top of the output swing at ss_hot.

@@ -2,14 +2,14 @@
 
 * Ladder of four slices and the node capacitors
 
-.subckt pf_ladder INP INN OUTP OUTN V1P V1N V4P V4N CMC1 CMO1 CMC3 CMO3 CMC4 CMO4 VCM VTAIL VPB VPC VNB VNC VICP VICN PD PDB VDD VSS
+.subckt pf_ladder INP INN OUTP OUTN V1P V1N V4P V4N CMC1 CMO1 CMC3 CMO3 CMC4 CMO4 SRG1 SRO1 SRG3 SRO3 SRG4 SRO4 VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR FC FCB PD PDB VDD VSS
 .param cw_signal=20f
 
-* slices: A and B share node 1 and its CMC line
-XA INP INN INP INN V1P V1N CMC1 CMO1 VGA VGA VCM VTAIL VPB VPC VNB VNC VICP VICN PD PDB VDD VSS pf_unit
-XB V1N V1P V4N V4P V1P V1N CMC1 CMO1 VGB VGB VCM VTAIL VPB VPC VNB VNC VICP VICN PD PDB VDD VSS pf_unit
-XC V1P V1N OUTN OUTP V4P V4N CMC4 CMO4 VGC VGC VCM VTAIL VPB VPC VNB VNC VICP VICN PD PDB VDD VSS pf_unit
-XD V4P V4N OUTN OUTP OUTP OUTN CMC3 CMO3 VGD VGD VCM VTAIL VPB VPC VNB VNC VICP VICN PD PDB VDD VSS pf_unit
+* slices: A and B share node 1, its CMC line, its servo and their fold gate line
+XA INP INN INP INN V1P V1N CMC1 CMO1 SRG1 SRO1 VPF1 VGA VGA VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR FC FCB PD PDB VDD VSS pf_unit
+XB V1N V1P V4N V4P V1P V1N CMC1 CMO1 SRG1 SRO1 VPF1 VGB VGB VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR FC FCB PD PDB VDD VSS pf_unit
+XC V1P V1N OUTN OUTP V4P V4N CMC4 CMO4 SRG4 SRO4 VPFC VGC VGC VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR FC FCB PD PDB VDD VSS pf_unit
+XD V4P V4N OUTN OUTP OUTP OUTN CMC3 CMO3 SRG3 SRO3 VPFD VGD VGD VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR FC FCB PD PDB VDD VSS pf_unit
 
 * node capacitors, per side, less the OTA, wire and load capacitance they absorb
 * C1 = C3 = 3.28 pF, C4 = 2.84 pF and C2 = 0.35 pF in all, for G = 173 uS at 10 MHz
@@ -41,7 +41,7 @@ CWC4 CMC4 VSS {cw_signal}
 
 * Control, DAC and bias with their wire loads
 
-.subckt pf_support IREF CODE0 CODE1 CODE2 CODE3 CODE4 EN VCM VTAIL VPB VPC VNB VNC VICP VICN PD PDB VDD VSS
+.subckt pf_support IREF CODE0 CODE1 CODE2 CODE3 CODE4 EN VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR FC FCB PD PDB VDD VSS
 
 * estimated wire loads, per net and side
 .param cw_bias=50f cw_logic=10f
@@ -49,7 +49,7 @@ CWC4 CMC4 VSS {cw_signal}
 * control logic, DAC and bias
 XCTRL EN CODE0 CODE1 CODE2 CODE3 CODE4 D0 D1 D2 D3 D4 DB0 DB1 DB2 DB3 DB4 PD PDB VDD VSS pf_ctrl
 XDAC D0 D1 D2 D3 D4 DB0 DB1 DB2 DB3 DB4 PD VPBD VPCD ICF VDD VSS pf_dac
-XBIAS IREF ICF PD PDB VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VGRO VGRI VPAO VPAI VDD VSS pf_bias
+XBIAS IREF ICF PD PDB FC FCB VFPR VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VGRO VGRI VPAO VPAI VDD VSS pf_bias
 
 * close the replica loop and the overdrive reference loop
 * The ties are zero-volt sources because bias_loop uses them as its probes. Treat them as shorts in LVS.
@@ -67,6 +67,9 @@ CWICP VICP VSS {cw_bias}
 CWICN VICN VSS {cw_bias}
 CWPD PD VSS {cw_bias}
 CWPDB PDB VSS {cw_bias}
+CWFC FC VSS {cw_bias}
+CWFCB FCB VSS {cw_bias}
+CWFPR VFPR VSS {cw_bias}
 CWICF ICF VSS {cw_logic}
 CWD0 D0 VSS {cw_logic}
 CWD1 D1 VSS {cw_logic}
@@ -84,8 +87,8 @@ CWB4 DB4 VSS {cw_logic}
 * Filter top level
 
 .subckt pf_filter INP INN OUTP OUTN IREF CODE0 CODE1 CODE2 CODE3 CODE4 EN VDD VSS
-XSUP IREF CODE0 CODE1 CODE2 CODE3 CODE4 EN VCM VTAIL VPB VPC VNB VNC VICP VICN PD PDB VDD VSS pf_support
+XSUP IREF CODE0 CODE1 CODE2 CODE3 CODE4 EN VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR FC FCB PD PDB VDD VSS pf_support
 
 * ladder, with each common-mode loop closed
-XLAD INP INN OUTP OUTN V1P V1N V4P V4N CMC1 CMC1 CMC3 CMC3 CMC4 CMC4 VCM VTAIL VPB VPC VNB VNC VICP VICN PD PDB VDD VSS pf_ladder
+XLAD INP INN OUTP OUTN V1P V1N V4P V4N CMC1 CMC1 CMC3 CMC3 CMC4 CMC4 SRG1 SRG1 SRG3 SRG3 SRG4 SRG4 VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR FC FCB PD PDB VDD VSS pf_ladder
 .ends pf_filter

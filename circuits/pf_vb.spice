@@ -15,7 +15,9 @@ XVB CR1 VGI CR2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42 
 
 * local loop amplifier holds CR2 at Q
 * PMOS inputs because Q and CR2 sit 0.2 to 0.4 V above VSS
-XAT AS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* The 18 uA tail keeps the source low in impedance at twice the tone frequency, where the
+* quads' square-law current flows through the pass device; at 5 uA THD was 5 dB worse.
+XAT AS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.3 as=2.3 pd=17 ps=17
 XA1 AD Q AS AS sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.6 as=4.6 pd=33 ps=33
 XA2 VGO CR2 AS AS sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.6 as=4.6 pd=33 ps=33
 XAL1 AD AD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
