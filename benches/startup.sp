@@ -20,11 +20,12 @@ en sn cm vd 0 -0.5
 .include $ROOT/benches/harness.inc
 x1 sp sn outp outn code0 code1 code2 code3 code4 en vdd pf_bench
 
-* filter nodes and the nodes of the local loops
+* filter nodes and the nodes of the local loops and servos
 .ic v(x1.xf.v1p)={start_level} v(x1.xf.v1n)={start_level} v(x1.xf.v4p)={start_level} v(x1.xf.v4n)={start_level}
 .ic v(outp)={start_level} v(outn)={start_level}
 .ic v(x1.xf.cmc1)={start_level} v(x1.xf.cmc3)={start_level} v(x1.xf.cmc4)={start_level}
 .ic v(x1.xf.xlad.vga)={start_level} v(x1.xf.xlad.vgb)={start_level} v(x1.xf.xlad.vgc)={start_level} v(x1.xf.xlad.vgd)={start_level}
+.ic v(x1.xf.srg1)={start_level} v(x1.xf.srg3)={start_level} v(x1.xf.srg4)={start_level}
 
 .control
 set num_threads=1
