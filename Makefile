@@ -63,6 +63,10 @@ review: ctrl venv extracted
 	$(SIM) headroom --schematic --corner ss_cold --samples 0
 	$(SIM) cmc_rail --corner tt --samples 8
 	$(SIM) fullscale --corner ss_cold --samples 0
+	$(SIM) spread --schematic --corner tt,ss_cold --samples 32 --out build/review/spread
+	for corner in tt ss_cold; do \
+		$(PYTHON) review/spread_summary.py build/review/spread/spec/spread --corner $$corner || exit 1; \
+	done
 
 # Model passband edge over every code at the five corners, and THD against amplitude, outside make test
 # signoff empties the bench's run folder on every call, so each corner's table is copied out first.
