@@ -47,13 +47,13 @@ XCP CP CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 * overdrive reference: equal lvt devices whose gates differ by a = R_A * 5 uA
 * With I_q = 4 I_p the overdrive of XRP equals a, and EG sinks I_a = k a^2.
 XRS GQ CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=61.8
+XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=57.2
 XRK EG CX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XRP EG EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
 XRQ VPAO GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
 XRD VPAO VPAO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XRM EG VPAI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XRU EG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XRU EG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XRC VPAO PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XREC EG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
