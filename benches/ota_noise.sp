@@ -18,12 +18,18 @@ xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfp
 vd vd 0 dc 0 ac 1
 ep inp vcm vd 0 0.5
 en inn vcm vd 0 -0.5
-xu inp inn vcm vcm outp outn cmc cmc vnb srou vpfu vg vg vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xu inp inn vcm vcm outp outn cmc cmc srgu srou vpfu vg vg vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
 
 * noiseless 1 kohm loads to a copy of VCM turn the output current into a voltage
 ecopy vcmb 0 vcm 0 1
 gp outp vcmb outp vcmb 1m
 gn outn vcmb outn vcmb 1m
+
+* bench servo: SRG is set so that the held outputs carry no common-mode current, as the
+* slice's own servo sets it in the filter; a 1 M, 1 pF lowpass keeps it slow like that servo
+bu srgxu 0 v = 0.9 - 1e6*((v(outp)+v(outn)-2*v(vcmb))/1e3)
+ru srgxu srgu 1e6
+cu srgu 0 1p
 
 * Run with --schematic, because the device names are read.
 .control

@@ -25,12 +25,18 @@ xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfp
 vd vd 0 dc 0 ac 1
 ep inp vcm vd 0 0.5
 en inn vcm vd 0 -0.5
-xu inp inn vcm vcm outp outn cmc cmc vnb srou vpfu vg vg vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xu inp inn vcm vcm outp outn cmc cmc srgu srou vpfu vg vg vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
 
 * outputs held at VCM by buffered copies, so that the divider carries no output current
 eh hold 0 vcm 0 1
 vop outp hold 0
 von outn hold 0
+
+* bench servo: SRG is set so that the held outputs carry no common-mode current, as the
+* slice's own servo sets it in the filter; a 1 M, 1 pF lowpass keeps it slow like that servo
+bu srgxu 0 v = 0.9 - 1e6*(i(vop)+i(von))
+ru srgxu srgu 1e6
+cu srgu 0 1p
 
 .control
 set num_threads=1

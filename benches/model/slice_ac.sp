@@ -33,9 +33,14 @@ eap ap hold vda 0 0.5
 ean an hold vda 0 -0.5
 viap ap iap 0
 vian an ian 0
-xa iap ian hold hold oap oan cmca cmca vnb sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xa iap ian hold hold oap oan cmca cmca srga sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
 voap oap hold 0
 voan oan hold 0
+* bench servo: SRG is set so that the held outputs carry no common-mode current, as the
+* slice's own servo sets it in the filter; a 1 M, 1 pF lowpass keeps it slow like that servo
+ba srgxa 0 v = 0.9 - 1e6*(i(voap)+i(voan))
+ra srgxa srga 1e6
+ca srga 0 1p
 
 * slice with input B driven and its outputs held
 vdb vdb 0 dc 0 ac 1
@@ -43,9 +48,14 @@ ebp bp hold vdb 0 0.5
 ebn bn hold vdb 0 -0.5
 vibp bp ibp 0
 vibn bn ibn 0
-xb hold hold ibp ibn obp obn cmcb cmcb vnb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xb hold hold ibp ibn obp obn cmcb cmcb srgb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
 vobp obp hold 0
 vobn obn hold 0
+* bench servo: SRG is set so that the held outputs carry no common-mode current, as the
+* slice's own servo sets it in the filter; a 1 M, 1 pF lowpass keeps it slow like that servo
+bb srgxb 0 v = 0.9 - 1e6*(i(vobp)+i(vobn))
+rb srgxb srgb 1e6
+cb srgb 0 1p
 
 * slice with its outputs driven and its inputs held
 vdo vdo 0 dc 0 ac 1
@@ -53,7 +63,12 @@ eop op hold vdo 0 0.5
 eon on hold vdo 0 -0.5
 vxp op xp 0
 vxn on xn 0
-xo hold hold hold hold xp xn cmco cmco vnb sroo vpfo vgo vgo vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xo hold hold hold hold xp xn cmco cmco srgo sroo vpfo vgo vgo vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+* bench servo: SRG is set so that the held outputs carry no common-mode current, as the
+* slice's own servo sets it in the filter; a 1 M, 1 pF lowpass keeps it slow like that servo
+bo srgxo 0 v = 0.9 + 1e6*(i(vxp)+i(vxn))
+ro srgxo srgo 1e6
+co srgo 0 1p
 
 .control
 set num_threads=1

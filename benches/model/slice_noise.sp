@@ -31,17 +31,27 @@ eh hold 0 vcm 0 1
 vda vda 0 dc 0 ac 1
 eap ap hold vda 0 0.5
 ean an hold vda 0 -0.5
-xa ap an hold hold oap oan cmca cmca vnb sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xa ap an hold hold oap oan cmca cmca srga sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
 gap oap hold oap hold 1m
 gan oan hold oan hold 1m
+* bench servo: SRG is set so that the held outputs carry no common-mode current, as the
+* slice's own servo sets it in the filter; a 1 M, 1 pF lowpass keeps it slow like that servo
+ba srgxa 0 v = 0.9 - 1e6*((v(oap)+v(oan)-2*v(hold))/1e3)
+ra srgxa srga 1e6
+ca srga 0 1p
 
 * slice with input B driven, into noiseless 1 kohm loads
 vdb vdb 0 dc 0 ac 1
 ebp bp hold vdb 0 0.5
 ebn bn hold vdb 0 -0.5
-xb hold hold bp bn obp obn cmcb cmcb vnb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xb hold hold bp bn obp obn cmcb cmcb srgb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
 gbp obp hold obp hold 1m
 gbn obn hold obn hold 1m
+* bench servo: SRG is set so that the held outputs carry no common-mode current, as the
+* slice's own servo sets it in the filter; a 1 M, 1 pF lowpass keeps it slow like that servo
+bb srgxb 0 v = 0.9 - 1e6*((v(obp)+v(obn)-2*v(hold))/1e3)
+rb srgxb srgb 1e6
+cb srgb 0 1p
 
 * The default sparse solver is kept, because KLU breaks .noise.
 .control
