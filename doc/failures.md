@@ -108,3 +108,44 @@ The fold sources had -5 mV of Vds over Vdsat at the ff_cold tone peaks and the P
 But the fold sources then lost less signal current, so the slice transconductance rose where their margin rose (at ss_cold and code 7 from 175.7 to 178.5 uS, and the output conductance fell from 0.627 to 0.543 uS, in the `model` bench for the first change). The trim then chose lower codes, hence a lower V_B, and the input-referred noise rose at ff_hot (at a fixed code the last change was 3 uV quieter than the drawn circuit): with the first change the trim chose code 16 in place of 17 and the noise was 287 uV, and with the last one code 15, an untrimmed edge of 10.19 against 9.87 MHz at code 16, and 294 uV, against 278 uV as drawn and a limit of 300 uV. Every binding row but THD over mismatch, which fails as drawn too, held in a whole run of the last change (`make signoff`). Neither change was kept, and the fold headroom stays listed as review_R7 with these three attempts.
 
 THD over mismatch could not judge the changes. Adding devices to the netlist changed the mismatch draws, so the eight samples were new parts. Two idle devices added to the drawn circuit, which left the nominal THD at every corner as it was, took the THD failures over seeds 1 and 2 (80 samples) from 30 to 44, while the first change gave 53 and the last 52. With four idle devices in place of the last change's four, ss_cold matched the last change within 1 dB per sample.
+
+## Branch current lost to the fold line's error
+
+Over 32 mismatch samples 13 at tt and 27 at ss_cold missed -40 dBc of THD. In tt sample 4 (-29 dBc, every device nominally saturated) the fold node of OTA A swung 150 mV at the tone frequency and fell 400 mV at the peaks. The fold line copies 1/32 of the tail into a 5 um diode, and its error of about 5.7 uA rms a side (1.9% of XTC, 2.1% of XFD) went straight into the branch current, because the common-mode loop absorbed it in the sinks. OTA A needs 31 uA a side of signal current at tt and 35 uA at the slow corners, against a branch of 39 uA. The fold servo (pf_srv) now trims the fold line so that the node common mode sits at VCM, which leaves the sinks at their nominal current whatever the copy's error. The fold gates of the two slices on node 1 are tied, because one servo there saw only the sum of their errors.
+
+## Servo pairs that switched off with the tone
+
+The first servo amplifier had undegenerated pairs of 8/2 um in weak inversion on the outputs. At the tone peaks one device of each pair turned off, and the changing gate capacitance on the outputs cost 1.6 dB of THD at tt. The pairs are now 4/2 um with 100 k between their sources.
+
+## Servo output below its amplifier's range
+
+With a 4/2 um pull device the servo node settled at 0.55 V at ff_hot, below the sources of the servo pairs, which then left saturation. The servo's gain collapsed and the node common mode sat 20 mV above VCM. The pull device is now 0.42/8 um, so that its gate sits at 0.9 to 1.1 V at every corner.
+
+## Wake-up lost to the servo preset
+
+The first preset connected every servo capacitor to VNB during the fast-charge pulse. VNB is fed by IREF alone, so it took 0.6 us to come up and the wake-up failed at every corner. A replica line in pf_bias now presets the servos, fed 40 uA during the pulse. Through an NMOS switch alone that preset stopped near 0.95 V at ss_hot with 1.7 V of supply, where the pull needs 1.2 V, so the switch is a transmission gate. The pulse was lengthened by half, because at 150 ns it ended before the VPB line that feeds the replica had settled.
+
+## Servo winding up during a wake-up
+
+Released at the end of the pulse, the servo saw the outputs still at VSS and drove its pull to the top, and the node common mode overshot by 0.25 V. The servo's tails now return through two devices on the outputs, so it stops until the outputs have risen. A fixed pull of about 0.8 uA carries part of the branch, so that a start from VSS without a pulse still starts the filter; without it the common mode was 27 mV off at 2.1 us at ss_hot.
+
+## Extracted slice 1.9 dB worse in THD
+
+The extracted slice read -42.9 dBc at tt against -44.6 dBc on the schematic. Deleting the extracted capacitors of the V_B loop's nodes (VGO, VGI, Q and the amplifier's internal nodes) gave back 1.5 dB, and no other group of nets more than 0.4 dB. The floating source carries the quads' square-law current at twice the tone frequency, and its loop had little gain to spare there. The V_B amplifier now runs at 18 uA in place of 5 uA, which gave 2.5 to 4.5 dB of THD at every corner on the schematic and 5 dB on the extracted slice of the previous design.
+
+## Supply changes that cost THD or wake-up
+
+Several changes that saved current at tt were simulated and not kept:
+
+| change | saved | cost |
+|---|---|---|
+| I_CF halved, R_B doubled | 48 uA | 0.85 dB of THD at tt |
+| V_B amplifier tail halved | 11 uA | 3 dB of THD at every corner |
+| tail line at half current | 18 uA | 1.4 dB of THD at ff_cold |
+| VPB line at half current | 5 uA | wake-up past 1 us, VPB settled after the pulse |
+| fold line at 1:32 | 27 uA | outputs rose 0.2 us later after a wake-up |
+| overdrive replica at 4 um | none | wake-up past 1 us, from the gate capacitance on EG |
+
+## Overdrive reference left off
+
+With its start-up trickle XRU lengthened from 8 to 20 um, to lower the overdrive at ff_hot, the overdrive reference found its off state at ss with low passives at -40 C. XRK then sinks 0.3 uA more than XRS brings through R_A, and the trickle no longer covers it. The tails fell to 70 uA and THD to -20 dBc. XRU is back at 8 um.
