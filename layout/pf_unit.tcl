@@ -1,14 +1,4 @@
 # Layout of the filter slice
-#
-# One set of helpers, then one section per block: pf_ota, pf_vb and pf_cmfb, and the pf_unit top
-# that places the blocks and wires them. Every device is drawn by the kit's own generator with the
-# schematic's sizes. Lengths are in um, on the 5 nm grid.
-#
-# A block starts with begin. Devices go in with put (any kit device, by its origin or a corner),
-# mos (a transistor with its stripes strapped and its gates joined), res (a turned resistor) or
-# mim (a MIM capacitor with its top plate taken out). Terminals are then wired either by hand, with
-# the device-relative helpers (sx, fx, pady, strap, gatebar, gateout, ...), or with tap to a metal2
-# channel of one track per net (channel, tap, taps, tracks).
 
 namespace eval lay {
 
@@ -364,17 +354,17 @@ proc res {name corner x y w l {count 1}} {
 }
 
 # MIM capacitor of w by l, its origin at (x, y)
-# The metal4 top plate is taken out below the metal3 bottom plate to a via3, and the two plates
-# are kept as anchors name:top and name:bot, both on metal3, for tap.
-proc mim {name x y w l} {
+# The metal4 top plate is taken out past the metal3 bottom plate to a via3, below it (side -1)
+# or above it (1), and the two plates are kept as anchors name:top and name:bot on metal3.
+proc mim {name x y w l {side -1}} {
     variable anchor
     set outline [put $name cap_mim_m3_1 $x $y [list w $w l $l]]
     set xt [expr {$x - $w / 2.0 + 2.0}]
-    set yb [expr {$y - $l / 2.0}]
-    rect m4 [expr {$xt - 0.5}] [expr {$yb - 2.0}] [expr {$xt + 0.5}] [expr {$yb + 0.5}]
-    via3 $xt [expr {$yb - 1.8}]
-    dict set anchor $name:top [list m3 [expr {$yb - 1.8}] 0 0]
-    dict set anchor $name:bot [list m3 [expr {$yb - 0.2}] 0 0]
+    set ye [expr {$y + $side * $l / 2.0}]
+    rect m4 [expr {$xt - 0.5}] [expr {$ye - $side * 0.5}] [expr {$xt + 0.5}] [expr {$ye + $side * 2.0}]
+    via3 $xt [expr {$ye + $side * 1.8}]
+    dict set anchor $name:top [list m3 [expr {$ye + $side * 1.8}] 0 0]
+    dict set anchor $name:bot [list m3 [expr {$ye + $side * 0.2}] 0 0]
     return $outline
 }
 
@@ -447,6 +437,16 @@ proc sdout {name k y} {
     set x [sx $name $k]
     rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [par $name y]
     via1 $x $y
+}
+
+# Join two metal1 anchors, one above the other, with a metal2 bar at x
+proc link {key1 key2 x} {
+    variable anchor
+    set y1 [lindex [dict get $anchor $key1] 1]
+    set y2 [lindex [dict get $anchor $key2] 1]
+    via1 $x $y1
+    via1 $x $y2
+    vwire m2 $x $y1 $y2 0.26 0.13
 }
 
 # Wiring through a channel of metal2 tracks
@@ -600,24 +600,26 @@ proc draw_pf_ota {} {
     # Place the quads and tail copy
     # Fingers of each quad row: dummy, pair A, pair B, pair B, pair A, dummy.
     # Stripes 0 1 3 5 6 carry the row's source, stripe 2 FX and stripe 4 FY.
-    put R1 nfet_01v8_lvt 0 0 [dict merge $tied {w 5.13 l 1 nf 6}]
-    put R2 nfet_01v8_lvt 0 -8.5 [dict merge $tied {w 5.13 l 1 nf 6}]
+    put R1 nfet_01v8_lvt 0 0 [dict merge $tied {w 4.5 l 1 nf 6}]
+    put R2 nfet_01v8_lvt 0 -8.5 [dict merge $tied {w 4.5 l 1 nf 6}]
     put TG nfet_01v8_lvt 0.645 -16 [dict merge $tied {w 1.25 l 1 nf 4}]
 
-    # Place the tail source and bias sink
+    # Place the tail source, bias sink and servo pull
     put XTC nfet_01v8 -3 -25 [dict merge $tied {w 6.25 l 1 nf 2}]
-    put XBR nfet_01v8 5.5 -26.5 [dict merge $small {w 0.78 l 2 nf 1}]
+    put XBR nfet_01v8 5.5 -26.5 [dict merge $small {w 0.42 l 2.4 nf 1}]
+    put XFP nfet_01v8 13.5 -26.5 [dict merge $small {w 0.42 l 8 nf 1}]
 
-    # Place the resistors, XRD as five equal pieces in series
+    # Place the resistors with their top ends in line, XRD as five equal pieces in series
     set ry -7
-    foreach {name x} {XRS1 -8.8 XRDA -11.3 XRDB -13.8 XRDC -16.3 XRS2 8.8 XRDD 11.3 XRDE 13.8} {
-        put $name res_high_po_0p69 $x $ry {w 1 l 17.8 guard 0}
+    foreach {name x l} {XRS1 -8.8 15.48 XRDA -11.3 17.8 XRDB -13.8 17.8 XRDC -16.3 17.8
+            XRS2 8.8 15.48 XRDD 11.3 17.8 XRDE 13.8 17.8} {
+        put $name res_high_po_0p69 $x [expr {$ry + (17.8 - $l) / 2.0}] [list w 1 l $l guard 0]
     }
 
     # Place the sinks, CMC diode and clamp
     set ys 12.5
-    put XS1 nfet_01v8 -5 $ys [dict merge $ring {w 5 l 1 nf 2}]
-    put XS2 nfet_01v8 5 $ys [dict merge $ring {w 5 l 1 nf 2}]
+    put XS1 nfet_01v8 -5 $ys [dict merge $ring {w 5.75 l 1 nf 2}]
+    put XS2 nfet_01v8 5 $ys [dict merge $ring {w 5.75 l 1 nf 2}]
     put XSD nfet_01v8 -9.5 $ys [dict merge $ring {w 2 l 1 nf 1}]
     put XPC nfet_01v8 12.5 $ys [dict merge $small {w 0.42 l 0.15 nf 1}]
 
@@ -694,13 +696,14 @@ proc draw_pf_ota {} {
     via2 -3 -16.3
     via2 3.9 -15.7
 
-    # Wire the tail source and bias sink
+    # Wire the tail source, bias sink and servo pull
     stack -3 -23.5 1 3
     rect m1 -3.115 -24 -2.885 -23
     vwire m3 -3 -16.3 -23.5
     strap XTC {0 2} -26.5 $west $east
     ringtie XTC -26.5
-    via1 [sx XBR 1] -26.5
+    via1 [sx XBR 1] -26.6 h h
+    via1 [sx XFP 1] -26.6 h h
     gatebar XTC -1
     set yv [gvia XTC -1]
     via1 -3 $yv
@@ -711,8 +714,13 @@ proc draw_pf_ota {} {
     gateout XBR 0 1 $yb
     hwire m2 $yb [fx XBR 0] $east
     pin VNB m2 $east $yb
+    gateout XFP 0 1 -25.2
+    hwire m2 -25.2 [fx XFP 0] $east
+    pin SRG m2 $east -25.2
     sdout XBR 0 -28.0
-    hwire m2 -28.0 3.9 [sx XBR 0]
+    sdout XFP 0 -28.0
+    hwire m2 -28.0 3.9 $east
+    pin VPF m2 $east -28.0
     via2 3.9 -28.0
     vwire m3 3.9 -28.0 [gvia XF 1]
 
@@ -720,7 +728,6 @@ proc draw_pf_ota {} {
     # Two metal2 tracks fit on each end pad, 0.6 um either side of its centre.
     set tophi [expr {$ry + 9.9 + 0.6}]
     set toplo [expr {$ry + 9.9 - 0.6}]
-    set bothi [expr {$ry - 9.9 + 0.6}]
     set botlo [expr {$ry - 9.9 - 0.6}]
     foreach {a b y} [list XRDC XRDB $botlo XRDB XRDA $toplo XRDD XRDE $toplo XRDA XRDD $botlo] {
         via1 [par $a x] $y
@@ -728,9 +735,10 @@ proc draw_pf_ota {} {
         hwire m2 $y [par $a x] [par $b x]
     }
     foreach {name xt} {XRS1 -19 XRS2 19 XRDE 19} {
-        via1 [par $name x] $bothi
-        hwire m2 $bothi [par $name x] $xt
-        via2 $xt $bothi
+        set y [expr {[par $name y] - [par $name l] / 2.0 - 0.4}]
+        via1 [par $name x] $y
+        hwire m2 $y [par $name x] $xt
+        via2 $xt $y
     }
 
     # Run VSS trunks
@@ -925,7 +933,7 @@ proc draw_pf_vb {} {
     set y2 [expr {[lindex $rb 3] + 1.2}]
     set xi [mos xip pfet_01v8 lb [expr {$cx - 15.0}] $y2 8 4 {VICP} {CR1 VDD}]
     set xa [mos xa pfet_01v8 lb [expr {[lindex $xi 2] + 2.6}] $y2 8 1 {Q CR2 CR2 Q} {AD AS VGO AS AD}]
-    mos xat pfet_01v8 lb [expr {[lindex $xa 2] + 2.6}] $y2 2 2 {VPB} {AS VDD}
+    mos xat pfet_01v8 lb [expr {[lindex $xa 2] + 2.6}] $y2 8 2 {VPB} {AS VDD}
     set ccx [expr {[lindex $rb 2] + 7.5}]
     set ccy [expr {$y1 + 7.4}]
     mim xcg $ccx $ccy 10 10
@@ -1007,16 +1015,76 @@ proc draw_pf_cmfb {} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# pf_unit: the slice, the three blocks wired together, supply straps on metal4
+# pf_srv: fold servo, two degenerated pairs on a mirror load, on a channel of tracks
+# ---------------------------------------------------------------------------------------------
+
+proc draw_pf_srv {} {
+    begin pf_srv
+
+    # Place the NMOS row under the channel, each pair between its tails
+    set t1 [mos tails1 nfet_01v8 lt 0 0 0.42 6 {VNB VNB} {T1A TG T1B}]
+    set mp [mos pairp nfet_01v8 lt [expr {[lindex $t1 2] + 1.2}] 0 4 2 {OUTP OUTN} {T1A SRO T2A}]
+    set mn [mos pairn nfet_01v8 lt [expr {[lindex $mp 2] + 1.2}] 0 4 2 {VCM VCM} {T2B SD T1B}]
+    set t2 [mos tails2 nfet_01v8 lt [expr {[lindex $mn 2] + 1.2}] 0 0.42 6 {VNB VNB} {T2B TG T2A}]
+    set gs [mos gates nfet_01v8 lt [expr {[lindex $t2 2] + 1.2}] 0 2 0.5 {OUTP OUTN} {VSS TG VSS}]
+    set sc [mos clamp nfet_01v8 lt [expr {[lindex $gs 2] + 2.0}] 0 0.42 0.15 {PD} {SRO VSS}]
+    set sn [mos switchn nfet_01v8 lt [expr {[lindex $sc 2] + 1.9}] 0 1 0.15 {FC} {SRO VFPR}]
+    set sp [mos switchp pfet_01v8 lt [expr {[lindex $sn 2] + 1.9}] 0 2 0.15 {FCB} {SRO VFPR}]
+
+    # Place the mirror and the capacitor below, the capacitor under the second tails
+    set yb [expr {min([lindex $mp 1], [lindex $mn 1]) - 1.2}]
+    mos mirror pfet_01v8 lt 0 $yb 4 4 {SD SD SD SD} {SD VDD SRO VDD SD}
+    set cx [expr {[par tails2 x] - 0.45}]
+    set cy [expr {$yb - 2.1 - 6.25}]
+    mim xcs $cx $cy 12.5 12.5 1
+
+    # Stack the tracks, the servo's own ports under VSS
+    set y1 [channel 1.0 {PD 0.4 VFPR 0.4 FC 0.4 FCB 0.4 VSS 0.6 VNB 0.4 T1A 0.4 T1B 0.4 T2A 0.4
+        T2B 0.4 OUTP 0.4 OUTN 0.4 VCM 0.4 SD 0.4 SRO 0.4 TG 0.4 VDD 0.6}]
+
+    # Place the resistors above the channel, R1 and R2 interleaved in two strips each
+    set rx 27.3
+    res resistors cb $rx [expr {$y1 + 0.6}] 0.35 50 4
+
+    # Wire the NMOS row
+    taps tails1 {{T1A T1A -6.29} {g:VNB VNB -3.1} {TG TG 0} {rt VSS 3.1} {T1B T1B 6.29}}
+    taps pairp {{T1A T1A -2.29} {g:OUTP OUTP -1.145} {SRO SRO 0} {g:OUTN OUTN 1.145} {T2A T2A 2.29}}
+    taps pairn {{T2B T2B -2.29} {g:VCM VCM -1.145} {SD SD 0} {rt VSS 1.145} {T1B T1B 2.29}}
+    taps tails2 {{T2B T2B -6.29} {g:VNB VNB -3.1} {TG TG 0} {rt VSS 3.1} {T2A T2A 6.29}}
+    taps gates {{VSS VSS -1.6} {g:OUTP OUTP -0.75} {g:OUTN OUTN 0.395} {TG TG 1.56}}
+    taps clamp {{g:PD PD -1.8} {SRO SRO -0.9} {VSS VSS 0.9}}
+    taps switchn {{g:FC FC -1.8} {SRO SRO -0.9} {VFPR VFPR 0.9}}
+    taps switchp {{g:FCB FCB -1.8} {SRO SRO -0.9} {VFPR VFPR 0.9} {rt VDD 1.8}}
+
+    # Wire the mirror and the capacitor through gaps in the row above
+    taps mirror {{SD SD -7.05} {g:SD SD -3.55} {VDD VDD -0.95} {SRO SRO 2.15} {rt VDD 4.95}}
+    tap xcs:top SRO [expr {$cx - 4.25}]
+    tap xcs:bot VSS [expr {$cx + 1.5}] 0.6
+
+    # Wire the resistors, each end of a pair joined on metal2 at the far side
+    tap resistors:0:w T1A [expr {$rx - 26.73}]
+    tap resistors:2:w T1B [expr {$rx - 25.98}]
+    link resistors:1:w resistors:3:w [expr {$rx - 25.25}]
+    tap resistors:1:e T2A [expr {$rx + 25.2}]
+    tap resistors:3:e T2B [expr {$rx + 26.0}]
+    link resistors:0:e resistors:2:e [expr {$rx + 26.7}]
+
+    set width [expr {max([lindex $sp 2], $rx + 27.3)}]
+    tracks {OUTP OUTN VCM SRO VNB VFPR FC FCB PD VDD VSS} -0.6 [expr {$width + 0.6}]
+    finish
+}
+
+# ---------------------------------------------------------------------------------------------
+# pf_unit: the slice, the four blocks wired together, supply straps on metal4
 # ---------------------------------------------------------------------------------------------
 
 proc draw_pf_unit {} {
     begin pf_unit
 
     # Place the blocks
-    # The OTA keeps its own origin. pf_vb is flipped upside down so that its CR2 track lines up
-    # with the OTA's CR2, and its channel ends at x = -30.37, which leaves a lane for the risers
-    # that join the two. pf_cmfb is centred over the OTA for equal output runs.
+    # pf_vb is flipped so that its CR2 track lines up with the OTA's, and its channel ends at
+    # x = -30.37 to leave a lane for the risers between the two. pf_cmfb is centred over the OTA
+    # for equal output runs, and pf_srv has its shared tracks at the heights of those of pf_cmfb.
     variable block
     place pf_ota XOTA 0 0
     set ycr2 [lindex [pin_at XOTA CR2] 1]
@@ -1024,12 +1092,16 @@ proc draw_pf_unit {} {
     place pf_vb XVB [expr {-30.37 - [dict get $vbd xr]}] [expr {$ycr2 + [lindex [dict get $vbd tracks CR2] 0]}] v
     set cmfb [list [dict get $block(pf_cmfb) xl] [dict get $block(pf_cmfb) xr]]
     place pf_cmfb XCM [expr {-([lindex $cmfb 0] + [lindex $cmfb 1]) / 2.0}] 65.6
+    lassign [ends_at XVB] vbl vbt
+    set svd $block(pf_srv)
+    set ysv [expr {[lindex [track_at XCM VSS] 0] - [lindex [dict get $svd tracks VSS] 0]}]
+    place pf_srv XSV [expr {$vbl - [dict get $svd xl]}] $ysv
 
     # Ends of the OTA's port lanes and of the blocks' channels
     set otal [expr {[lindex [pin_at XOTA INAP] 0] - 0.16}]
     set otar [expr {[lindex [pin_at XOTA INBN] 0] + 0.16}]
-    lassign [ends_at XVB] vbl vbt
     lassign [ends_at XCM] cml cmr
+    lassign [ends_at XSV] svl svr
 
     # A pin of the OTA or a track of a block, as its height in the top
     foreach {net pin} {CR1 CR1 VTAIL VTAIL PD PD VNB VNB VSS VSS VDD VDD} {
@@ -1041,6 +1113,21 @@ proc draw_pf_unit {} {
     foreach net {OUTP OUTN VNB VSS VDD} {
         set cm($net) [lindex [track_at XCM $net] 0]
     }
+
+    # Join the servo's shared tracks to those of pf_cmfb
+    foreach net {VSS VNB OUTP OUTN VCM VDD} {
+        lassign [track_at XSV $net] y h
+        hwire m2 $y [expr {$svr - 0.3}] [expr {$cml + 0.3}] $h 0
+    }
+
+    # Bring PD up the west edge to the servo
+    set xpd [expr {$vbl - 0.25}]
+    set ypd [lindex [track_at XSV PD] 0]
+    foreach y [list $vb(PD) $ypd] {
+        hwire m2 $y $xpd [expr {$vbl + 0.3}] 0.4 0
+        via2 $xpd $y
+    }
+    vwire m3 $xpd $vb(PD) $ypd 0.3 0
 
     # Join CR2 across the gap at the full track width
     hwire m2 $ycr2 [expr {$vbt - 0.3}] [expr {$otal + 0.16}] $vbh(CR2) 0
@@ -1133,7 +1220,7 @@ proc draw_pf_unit {} {
         set y [lindex [pin_at XOTA $name] 1]
         pin $name m2 [expr {$otal - 0.2}] [expr {$y - 0.13}] [expr {$otal + 0.16}] [expr {$y + 0.13}]
     }
-    foreach name {INBN INAN CMC OUTN VPC PDB VNB} {
+    foreach name {INBN INAN CMC OUTN VPC PDB VNB SRG VPF} {
         set y [lindex [pin_at XOTA $name] 1]
         pin $name m2 [expr {$otar - 0.16}] [expr {$y - 0.13}] [expr {$otar + 0.2}] [expr {$y + 0.13}]
     }
@@ -1145,6 +1232,10 @@ proc draw_pf_unit {} {
         set y [lindex [track_at XCM $net] 0]
         pin $name m2 [expr {$cml - 0.4}] [expr {$y - 0.2}] [expr {$cml + 0.3}] [expr {$y + 0.2}]
     }
+    foreach name {SRO VFPR FC FCB} {
+        set y [lindex [track_at XSV $name] 0]
+        pin $name m2 $svl [expr {$y - 0.2}] [expr {$svl + 0.3}] [expr {$y + 0.2}]
+    }
     pin VDD m4 $left [lindex $vdd 0] $right [lindex $vdd 1]
     pin VSS m4 $left [lindex $vss 0] $right [lindex $vss 1]
 
@@ -1154,7 +1245,7 @@ proc draw_pf_unit {} {
 }
 
 # Draw the blocks and the slice
-foreach cell {pf_ota pf_vb pf_cmfb pf_unit} {
+foreach cell {pf_ota pf_vb pf_cmfb pf_srv pf_unit} {
     puts "Drawing $cell"
     lay::draw_$cell
 }
