@@ -266,16 +266,21 @@ def test_vb_loop_below_unity(tmp_path):
     assert re.search(r"^Error: measure\s+fc", output, re.M)
 
 
-def cmfb_loop_deck(title, loops, flipped=None):
+def cmfb_loop_deck(title, loops, flipped=None, servos=None):
+    # Close each fold servo on an ideal loop too, opened between SRO and SRG like the filter's.
+    servos = servos or {node: dict(LOOP, c2=0.05e-12) for node in loops}
     instances = [
         loop_instance(f"xloop{node}", f"cmo{node}", f"cmc{node}", sign=-1 if node == flipped else 1, **values)
         for node, values in loops.items()
+    ] + [
+        loop_instance(f"xservo{node}", f"sro{node}", f"srg{node}", **values)
+        for node, values in servos.items()
     ]
     return finish("\n".join([
         title,
         ".include $ROOT/tests/cases/deck_loop_pair.inc",
         *instances,
-        *probe_lines("cmfb_loop.sp", r"([vi]p|ik)\d "),
+        *probe_lines("cmfb_loop.sp", r"([vi]p|[vi]s|ik)\d "),
         control_block("cmfb_loop.sp"),
         ".end",
     ]))
@@ -296,6 +301,22 @@ def test_cmfb_loop_worst(tmp_path):
         assert len(found) == 1
         assert float(found[0]) == pytest.approx(margin, abs=1)
     assert figure(output, "pm_deg") == pytest.approx(min(margins.values()), abs=1)
+
+
+def test_cmfb_loop_servo_worst(tmp_path):
+    # Give the servo of node 4 the least margin of all six loops.
+    loops = {node: dict(LOOP, c2=0.1e-12) for node in (1, 3, 4)}
+    servos = {1: dict(LOOP, c2=0.05e-12), 3: dict(LOOP, c2=0.1e-12), 4: dict(LOOP, c2=0.5e-12)}
+    margins = {node: loop_margin(**values) for node, values in servos.items()}
+    returncode, output = run_deck(
+        cmfb_loop_deck("Loop probes with the weakest servo at node 4", loops, servos=servos), tmp_path)
+    assert returncode == 0
+    assert "Error" not in output
+    for node, margin in margins.items():
+        found = re.findall(rf"^servo {node}: unity at \S+ Hz, margin (\S+) deg", output, re.M)
+        assert len(found) == 1
+        assert float(found[0]) == pytest.approx(margin, abs=1)
+    assert figure(output, "pm_deg") == pytest.approx(margins[4], abs=1)
 
 
 def test_cmfb_loop_wrong_sign(tmp_path):
