@@ -154,10 +154,10 @@ XTLS2 VTAIL FCB BTL1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6
 XTDB BTL2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23 as=23 pd=170 ps=170
 XTD2 VTAIL FC BTL2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
-* servo preset line: 20 times the slices' pull device, fed 40 uA while FC is high
-* The 2 uA a unit is above the pulls' own 0.8 to 1.3 uA, because a preset on the high side wakes
+* servo preset line: 20 times the slices' pull device, fed 50 uA while FC is high
+* The 2.5 uA a unit is above the pulls' own 0.8 to 1.3 uA, because a preset on the high side wakes
 * the filter faster. The line charges the servo capacitors in about 70 ns and draws nothing after.
-XFRS FRS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.6 as=4.6 pd=34 ps=34
+XFRS FRS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=42 ps=42
 XFRW VFPR FCB FRS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XFRD VFPR VFPR VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=8 nf=2 ad=1.2 as=2.4 pd=9.6 ps=19
 
