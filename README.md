@@ -11,23 +11,24 @@ The phaseflat channel filter is a hard macro for the baseband channel select of 
               |        | D, DB
               |     pf_dac ---- I_CF = I_u (12 + code)
               |        |
-           pf_bias ----+---- VCM, VTAIL, VPB, VPC, VNB, VNC, VICP, VICN
+           pf_bias ----+---- VCM, VTAIL, VPB, VPC, VNB, VNC, VICP, VICN, VFPR, FC, FCB
               |
    INP/INN -- A --+-- node 1 --+-- C -- node 4 -- D --+-- node 3 = OUTP/OUTN
              B ---+  (C1)      |        (C4)          |  (C3)
                   +----------- C2 --------------------+
 ```
 
-Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode, degenerated sinks), pf_vb (the floating V_B = R_B·I_CF/2 source with its local loop, and the tail) and pf_cmfb (a differential-difference common-mode amplifier). The CMC lines of A and B are tied. The tail of every slice is a mirror of a replica half quad in pf_bias, held at a pair-A overdrive set by a V_GS/R_X reference, and each fold source carries half the tail plus the branch current, so the quad stays in square law at every code and corner.
+Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode, degenerated sinks), pf_vb (the floating V_B = R_B·I_CF/2 source with its local loop, and the tail) pf_cmfb (a differential-difference common-mode amplifier) and pf_srv (the fold servo). The common-mode amplifier drives the sinks and holds each node quickly. The fold servo integrates the same node's common mode slowly and trims the fold line, so that the node sits at VCM and the branch keeps its nominal current whatever the fold line's mismatch. The CMC lines, the servos and the fold gate lines of A and B are tied. The tail of every slice is a mirror of a replica half quad in pf_bias, held at a pair-A overdrive set by a V_GS/R_X reference, and each fold source carries half the tail plus the branch current, so the quad stays in square law at every code and corner.
 
 | block | file | contents |
 |---|---|---|
 | pf_ota | circuits/pf_ota.spice | two quads on nfet_01v8_lvt with bodies on CR1 and CR2, fold line from the tail, PMOS folded cascode, sinks on res_high_po |
 | pf_vb | circuits/pf_vb.spice | R_B on res_high_po, I_CF copies, pass device and PMOS-input loop amplifier, tail |
 | pf_cmfb | circuits/pf_cmfb.spice | degenerated differential-difference amplifier with a current output |
+| pf_srv | circuits/pf_srv.spice | fold servo: degenerated differential-difference integrator on 0.31 pF, gated by the outputs, preset from VFPR during the fast-charge pulse |
 | pf_unit | circuits/pf_unit.spice | the slice |
 | pf_dac | circuits/pf_dac.spice | 12 always-on and 31 switched cascoded PMOS units of 1 uA |
-| pf_bias | circuits/pf_bias.spice | IREF master, gate lines, overdrive reference, replica half quad, I_CF diode, VCM divider at 0.58 VDD, power-down clamps, fast-charge pulse and boosters |
+| pf_bias | circuits/pf_bias.spice | IREF master, gate lines, overdrive reference, replica half quad, I_CF diode, VCM divider at 0.58 VDD, power-down clamps, fast-charge pulse and boosters, servo preset line |
 | pf_ctrl | rtl/pf_ctrl.sv | CODE gated by EN with complements, PD and PDB buffered; synthesised to sky130_fd_sc_hd |
 | pf_filter | circuits/pf_filter.spice | pf_ladder (four slices and the MIM capacitors) and pf_support (logic, DAC and bias), with the estimated wire loads |
 
@@ -54,32 +55,32 @@ signoff/pf_unit.toml checks the slice alone (DRC in KLayout and Magic, LVS in Ne
 
 The datasheet, doc/datasheet.md, gives every row with its margin, the trim, the power-down sequence and the main curves.
 
-Every figure below is from one `signoff run signoff/filter.toml` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with eight fixed-seed mismatch samples at every corner for the two mismatch rows. The tt and worst-corner columns are from the schematic of the slice with estimated wire loads, run before the node capacitors were resized. The last column is from the extracted slice (capacitance only, fingers merged) with the resized node capacitors, while the bias, DAC, logic and ladder wiring stay schematic with estimated loads.
+Every figure below is from one `signoff run signoff/filter.toml` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with eight fixed-seed mismatch samples at every corner for the two mismatch rows, on the extracted slice (capacitance only, fingers merged), while the bias, DAC, logic and ladder wiring stay schematic with estimated loads. The last column gives the same run before the fold servo, for the rows that it changed.
 
-| row | bench | limit | tt, schematic | worst corner, schematic | extracted slice, tt and worst corner |
+| row | bench | limit | tt | worst corner | before the fold servo, worst |
 |---|---|---|---|---|---|
-| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.37 dB | 0.39 dB (ss_cold) | 0.38 dB at tt, 0.40 dB (ss_cold) |
-| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 32.5 dB | 32.3 dB (ss_cold) | 32.9 dB at tt, 32.6 dB (ss_cold) |
-| passband edge error after trim | trim | at most 4% | 0.21% | 1.17% (ff_hot) | 0.21% at tt, 1.13% (ss_hot) |
-| the same over mismatch | trim | at most 4% | | 2.07% (ff_cold sample 4) | 2.75% (ss_cold sample 1) |
-| chosen code | trim | reported | 12 | 7 (ss_cold, ff_cold) to 19 (ss_hot); 4 to 21 over the samples | 12 at tt, 7 to 19; 4 to 24 over the samples |
-| untrimmed edge at code 16 | trim | reported | 11.33 MHz | 9.28 (ss_hot) to 13.77 MHz (ss_cold) | 11.34 MHz at tt, 9.30 to 13.77 MHz |
-| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 32.6 dB | 32.2 dB (ss_hot) | 33.0 dB at tt, 32.5 dB (ss_hot) |
-| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -44.5 dBc | -42.0 dBc (ss_cold) | -42.9 dBc at tt, -40.6 dBc (ss_cold) |
-| the same over mismatch | thd | at most -40 dBc | | -21.2 dBc (ss_cold sample 7), missed | -27.5 dBc (ss_cold sample 3), 14 of 40 outside, missed |
-| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 244 uV | 277 uV (ff_hot) | 244 uV at tt, 278 uV (ff_hot) |
-| wake-up | wake | at most 1 us | 0.75 us | 0.83 us (ss_hot) | 0.81 us at tt, 0.90 us (ff_cold) |
-| wake-up, stretch | wake | 0.4 us | 0.75 us, missed | 0.83 us | 0.81 us, missed |
-| powered-down VDD current | standby | at most 5 uA | 0.001 uA | 0.13 uA (ff_hot) | 0.001 uA at tt, 0.13 uA (ff_hot) |
-| active power | power | at most 4 mW | 3.77 mW | | 3.76 mW at tt |
-| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 1.21 deg | 1.72 deg (ss_hot), missed | 1.36 deg at tt, 1.91 deg (ss_hot), missed |
-| common-mode loop phase margin | cmfb_loop | at least 45 deg | 72.1 deg | 67.4 deg (ff_hot) | 68.1 deg at tt, 62.8 deg (ff_hot) |
-| V_B loop phase margin | vb_loop | at least 45 deg | 69.0 deg | 63.8 deg (ss_cold) | 68.7 deg at tt, 63.8 deg (ss_cold) |
-| bias replica loop phase margin | bias_loop | at least 45 deg | 67.6 deg | 67.2 deg (ff_cold) | 67.7 deg at tt, 67.2 deg (ff_cold) |
-| start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.004 mV (ff_hot) | below 0.001 mV |
-| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | below 0.001% | below 0.001% |
+| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.22 dB | 0.35 dB (ss_hot) | 0.40 dB |
+| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 33.6 dB | 32.9 dB (ss_cold) | 32.6 dB |
+| passband edge error after trim | trim | at most 4% | 1.40% | 1.40% (tt) | 1.13% |
+| the same over mismatch | trim | at most 4% | | 2.18% (ff_cold sample 7) | 2.75% |
+| chosen code | trim | reported | 16 | 9 (ff_cold) to 25 (ss_hot); 6 to 28 over the samples | 7 to 19 |
+| untrimmed edge at code 16 | trim | reported | 9.86 MHz | 7.81 (ss_hot) to 12.81 MHz (ff_cold) | 9.30 to 13.77 MHz |
+| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 33.3 dB | 32.8 dB (ss_hot) | 32.5 dB |
+| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -48.9 dBc | -47.1 dBc (ss_cold) | -40.6 dBc |
+| the same over mismatch | thd | at most -40 dBc | | -41.9 dBc (ss_cold sample 7) | -27.5 dBc, 14 of 40 outside |
+| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 250 uV | 283 uV (ff_hot) | 278 uV |
+| wake-up | wake | at most 1 us | 0.78 us | 0.98 us (ss_cold) | 0.90 us |
+| wake-up, stretch | wake | 0.4 us | 0.78 us, missed | 0.98 us | 0.90 us |
+| powered-down VDD current | standby | at most 5 uA | 0.001 uA | 0.13 uA (ff_hot) | 0.13 uA |
+| active power | power | at most 4 mW | 3.95 mW | | 3.76 mW |
+| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 1.40 deg | 1.71 deg (ss_hot), missed | 1.91 deg |
+| common-mode loop phase margin, servos included | cmfb_loop | at least 45 deg | 60.1 deg | 48.9 deg (ss_cold) | 62.8 deg |
+| V_B loop phase margin | vb_loop | at least 45 deg | 53.2 deg | 48.9 deg (ss_cold) | 63.8 deg |
+| bias replica loop phase margin | bias_loop | at least 45 deg | 67.9 deg | 67.3 deg (ff_cold) | 67.2 deg |
+| start from either rail, common mode | startup | at most 20 mV | 0.77 mV | 19.7 mV (ss_hot) | 0.004 mV |
+| start from either rail, tone amplitude | startup | at most 5% | 0.02% | 1.0% (ss_hot) | below 0.001% |
 
-The THD row over mismatch is missed and stands in signoff/pending. The logic rows are given under Control logic, and the model agreement row under Model. A whole run of the extracted slice repeated every figure of the last column to the digits shown, in 7 minutes of wall time and 47 CPU-minutes on 8 cores (`make signoff`, spec group 395 s).
+Every row of the specification is met. The margins that the fold servo and the stronger V_B amplifier cost are in the common-mode and V_B loop margins, the wake-up at ss_cold, the start from a rail at ss_hot and the active power, which sits 2 uW under the 3.95 mW that this design allows itself. The whole run took 11 min 22 s of wall time and 62 CPU-minutes on 8 cores (`signoff run` of both configurations). Outside CI, 16 samples at every corner gave -41.9 dBc at worst, a second draw (`--seed 2`) -40.2 dBc (ff_cold), and the seven crossings of review/crossings.toml met every binding row but the wake-up at ff 85 C 1.9 V with res and cap high (1.05 us, listed). The design review, doc/design_review.rst, gives these runs.
 
 ### Unit slice
 
@@ -87,15 +88,15 @@ One slice on the shared bias, from the review benches (`make review`), schematic
 
 | figure | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| input noise 0.1 to 10 MHz, uV | ota_noise | 201 | 148 | 222 | 176 | 259 |
-| quad share of the noise | ota_noise | 58% | 61% | 57% | 61% | 57% |
-| fold-source share of the noise | ota_noise | 36% | 35% | 38% | 32% | 37% |
-| HD3, both inputs at 200 mV peak, dBc | ota_hd3 | -41.4 | -35.8 | -41.2 | -41.4 | -42.2 |
-| least quad overdrive at the peak, mV | ota_hd3 | 36 | 12 | 32 | 39 | 54 |
-| pair-A overdrive without signal, mV | ota_hd3 | 145 | 122 | 142 | 148 | 163 |
-| transconductance at code 14, uS | unit_gm | 167 | 224 | 152 | 179 | 131 |
+| input noise 0.1 to 10 MHz, uV | ota_noise | 227 | 170 | 253 | 194 | 291 |
+| quad share of the noise | ota_noise | 56% | 59% | 54% | 59% | 54% |
+| fold-source share of the noise | ota_noise | 38% | 36% | 40% | 34% | 38% |
+| HD3, both inputs at 200 mV peak, dBc | ota_hd3 | -49.7 | -44.3 | -48.4 | -49.5 | -46.7 |
+| least quad overdrive at the peak, mV | ota_hd3 | 44 | 25 | 42 | 44 | 59 |
+| pair-A overdrive without signal, mV | ota_hd3 | 153 | 134 | 151 | 153 | 168 |
+| transconductance at code 14, uS | unit_gm | 148 | 198 | 131 | 174 | 117 |
 
-The transconductance row runs from signoff/pf_unit.toml, where it must lie between 100 and 285 uS, the range in which a code from 2 to 29 reaches 10 MHz.
+The transconductance row runs from signoff/pf_unit.toml on the extracted slice, where it must lie between 100 and 285 uS, the range in which a code from 2 to 29 reaches 10 MHz. The single-slice benches hold the slice's outputs, so they set its servo's pull gate through a slow bench loop that leaves the held outputs with no common-mode current, as the servo does in the filter.
 
 ## Control logic
 
@@ -151,20 +152,20 @@ The bench `model` of signoff/filter.toml runs all of this at one corner in about
 
 and the whole code range at the five corners with `make sweep`, which writes doc/sweep.csv and doc/sweep.png, and the model's THD against amplitude at the trimmed code of each corner into doc/thd_amplitude.csv and doc/thd_amplitude.png. A corner at which no code lands within 4% of 10 MHz is marked so in both.
 
-Figures from the model, from `signoff sim signoff/filter.toml model --samples 0` run at each corner in turn on the extracted slice (capacitance only, fingers merged), with pf_dac, pf_bias and pf_ctrl as schematic:
+Figures from the model, from the `model` bench of the same sign-off run on the extracted slice (capacitance only, fingers merged), with pf_dac, pf_bias and pf_ctrl as schematic:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| trimmed code | 12 | 7 | 19 | 7 | 17 |
-| transistor edge, MHz | 10.021 | 9.960 | 10.113 | 10.058 | 10.110 |
-| model edge, MHz | 10.010 | 9.934 | 10.102 | 10.011 | 10.095 |
-| model against transistor (limit 3%) | 0.12% | 0.27% | 0.11% | 0.47% | 0.15% |
-| input noise, 0.1 to 10 MHz, uV | 243.5 | 210.9 | 227.8 | 247.8 | 276.9 |
-| THD, dBc | -47.1 | -45.8 | -49.2 | -45.0 | -45.9 |
-| stopband, dB | 32.8 | 32.6 | 32.3 | 33.3 | 33.1 |
-| G at the trimmed code, uS | 157.4 | 175.7 | 173.9 | 145.4 | 141.4 |
+| trimmed code | 16 | 11 | 25 | 9 | 22 |
+| transistor edge, MHz | 9.860 | 10.029 | 9.936 | 10.118 | 9.995 |
+| model edge, MHz | 9.835 | 10.007 | 9.920 | 10.090 | 9.967 |
+| model against transistor (limit 3%) | 0.25% | 0.21% | 0.16% | 0.28% | 0.28% |
+| input noise, 0.1 to 10 MHz, uV | 249.2 | 212.2 | 230.8 | 256.2 | 282.3 |
+| THD, dBc | -46.6 | -45.1 | -48.6 | -45.2 | -45.5 |
+| stopband, dB | 33.1 | 32.8 | 32.7 | 33.6 | 33.5 |
+| G at the trimmed code, uS | 158.3 | 180.2 | 174.8 | 148.1 | 142.9 |
 
-The model's noise lies within 1% of the noise bench at tt and ff_hot in the results table above. Its THD comes from DC coefficients alone and reads 4 dB better than the thd bench at tt and 5 dB better at ss_cold, so the model does not stand in for the thd bench. The tests of the model are in tests/test_model.py and run with `make pytest`.
+The model's noise lies within 0.5% of the noise bench at every corner. Its THD comes from DC coefficients alone and reads 1.3 to 3.9 dB worse than the thd bench, so the model does not stand in for the thd bench. The tests of the model are in tests/test_model.py and run with `make pytest`.
 
 ![Passband edge against code](doc/sweep.png)
 
@@ -177,7 +178,7 @@ You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Icarus 
 | `make venv` | creates the Python venv alone |
 | `make sim` | synthesises pf_ctrl, draws the slice, runs the typical function, trim and AC benches, and writes doc/response.png |
 | `make test` | runs the pytest tests, then `signoff run signoff/filter.toml` over every corner and the mismatch samples, and `signoff run signoff/pf_unit.toml` on the drawn slice |
-| `make review` | runs the design-review benches of doc/design_review.rst |
+| `make review` | runs the design-review benches of doc/design_review.rst, with the spread bench over 32 samples at tt and ss_cold |
 | `make sweep` | runs the model's parameter benches at the five corners and writes doc/sweep.csv, doc/sweep.png, doc/thd_amplitude.csv and doc/thd_amplitude.png |
 | `make datasheet-plots` | runs the response at each corner, the noise density and the wake-up at tt, and writes their PNGs into doc/ |
 | `make layout` | draws the slice into build/layout/pf_unit.gds |
