@@ -32,7 +32,7 @@ sim: ctrl venv extracted
 	$(SIM) trim --corner tt --samples 0
 	$(SIM) atten --corner tt --samples 0
 	$(PYTHON) scripts/plot_ac.py --file build/signoff/filter.sim.atten/spec/atten/tt/response.txt \
-		--column gain_rel --out doc/response.png --title "Response at the trimmed code, tt, schematic"
+		--column gain_rel --out doc/response.png --title "Response at the trimmed code, tt, extracted slice"
 
 # Unit tests of the measurement code, then the whole sign-off
 test: venv ctrl pytest floating signoff
