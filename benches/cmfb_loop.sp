@@ -18,8 +18,8 @@ rsn cm inn 200
 
 * filter with each common-mode loop opened by a probe
 .include $ROOT/circuits/pf_filter.spice
-xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
-xl inp inn outp outn v1p v1n v4p v4n cmc1 cmo1 cmc3 cmo3 cmc4 cmo4 srg1 sro1 srg3 sro3 srg4 sro4 vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_ladder
+xs iref code0 code1 code2 code3 code4 en hld hldb ha hab vfr vcf vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
+xl inp inn outp outn v1p v1n v4p v4n cmc1 cmo1 cmc3 cmo3 cmc4 cmo4 srg1 sro1 srg3 sro3 srg4 sro4 hld hldb ha hab vfr vcf vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_ladder
 cl1 outp 0 0.52p
 cl2 outn 0 0.52p
 

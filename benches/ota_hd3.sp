@@ -12,13 +12,13 @@ vref vref 0 {vdd}
 iref vref iref 10u
 
 .include $ROOT/circuits/pf_filter.spice
-xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
+xs iref code0 code1 code2 code3 code4 en hld hldb ha hab vfr vcf vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
 
 * both inputs driven with the 2 MHz tone, as in OTA A
 vd vd 0 dc 0 sin(0 0.2 2Meg)
 ep inp vcm vd 0 0.5
 en inn vcm vd 0 -0.5
-xu inp inn inp inn outp outn cmc cmc srgu srou vpfu vg vg vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xu inp inn inp inn outp outn cmc cmc srgu srou vpfu vg vg vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 
 * outputs held at VCM to read the output current
 ecopy vcmb 0 vcm 0 1

@@ -26,6 +26,7 @@ x1 sp sn outp outn code0 code1 code2 code3 code4 en vdd pf_bench
 .ic v(x1.xf.cmc1)={start_level} v(x1.xf.cmc3)={start_level} v(x1.xf.cmc4)={start_level}
 .ic v(x1.xf.xlad.vga)={start_level} v(x1.xf.xlad.vgb)={start_level} v(x1.xf.xlad.vgc)={start_level} v(x1.xf.xlad.vgd)={start_level}
 .ic v(x1.xf.srg1)={start_level} v(x1.xf.srg3)={start_level} v(x1.xf.srg4)={start_level}
+.ic v(x1.xf.sro1)={start_level} v(x1.xf.sro3)={start_level} v(x1.xf.sro4)={start_level}
 
 .control
 set num_threads=1

@@ -21,11 +21,11 @@ xde e en vdrv bench_drive
 
 * one slice on the shared bias, input A driven, input B at VCM
 .include $ROOT/circuits/pf_filter.spice
-xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
+xs iref code0 code1 code2 code3 code4 en hld hldb ha hab vfr vcf vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
 vd vd 0 dc 0 ac 1
 ep inp vcm vd 0 0.5
 en inn vcm vd 0 -0.5
-xu inp inn vcm vcm outp outn cmc cmc srgu srou vpfu vg vg vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xu inp inn vcm vcm outp outn cmc cmc srgu srou vpfu vg vg vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 
 * outputs held at VCM by buffered copies, so that the divider carries no output current
 eh hold 0 vcm 0 1

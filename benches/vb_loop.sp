@@ -13,8 +13,8 @@ iref vref iref 10u
 
 * one slice on the shared bias, inputs at VCM, outputs on the node-1 capacitance
 .include $ROOT/circuits/pf_filter.spice
-xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
-xu vcm vcm vcm vcm outp outn cmc cmc srou srou vpfu vgo vgi vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xs iref code0 code1 code2 code3 code4 en hld hldb ha hab vfr vcf vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
+xu vcm vcm vcm vcm outp outn cmc cmc srou srou vpfu vgo vgi vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 xcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8
 xcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8
 

@@ -1,6 +1,6 @@
 * Bias distribution with power-down clamps
 
-.subckt pf_bias IREF ICF PD PDB FC FCB VFPR VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VGRO VGRI VPAO VPAI VDD VSS
+.subckt pf_bias IREF ICF PD PDB FC FCB HOLD HOLDB HA HAB VFPR VFR VCF VNB VNL VNC VPB VPC VTAIL VICP VICN VCM VPBD VPCD VGRO VGRI VPAO VPAI VDD VSS
 
 * IREF master, four 2.5 uA units; it keeps its current in power-down
 XM IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
@@ -10,7 +10,15 @@ XNBP IREF PDB VNB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 
 XNBC VNB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * VPB line, PMOS unit of 10 uA
-XPBS VPB VNB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
+* The sinks of the PMOS lines hang on the IREF master, which stays biased in power-down, so
+* that they pull from the moment EN rises; series switches open them in power-down.
+XPBS PBS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.2 as=1.2 pd=9.2 ps=9.2
+XPBW VPB PDB PBS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* VPB booster while FC is high, four times the feed and the diode
+XPBSB BPB1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.6 as=4.6 pd=37 ps=37
+XPBS2 VPB FC BPB1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XPBDB VPB VPB BPB2 VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
+XPBD2 BPB2 FCB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XPBD VPB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XPBC VPB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
@@ -38,9 +46,12 @@ XNCC VNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps
 XCF CD VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XCD CD CD VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23 as=23 pd=170 ps=170
 XCR CD VSS VSS sky130_fd_pr__res_high_po w=0.35 l=180
+* clamps, so that a short power-down restarts the reference from the same state
+XCDC CD PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XCS CX CD VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23 as=23 pd=170 ps=170
 XCF2 CX VPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XDX CX CX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XCXC CX PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XDX2 CP CX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XCP CP CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
@@ -93,14 +104,30 @@ XTLC VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 
 
 * I_CF diode for the DAC output, twice the sinks at Q, and the PMOS line at a quarter of it
 XICD ICF ICF VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=8 ad=28 as=28 pd=200 ps=200
+* I_CF booster while FC is high, feed from VPB into a diode twice XICD
+XICBS BIC1 VPB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=7 as=7 pd=52 ps=52
+XICB2 ICF FCB BIC1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XICDB BIC2 ICF VSS VSS sky130_fd_pr__nfet_01v8 w=104 l=1 nf=8 ad=30 as=30 pd=215 ps=215
+XICD2 ICF FC BIC2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XICR ICF PDB VICN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XICC VICN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XIPS VICP VICN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=7 as=7 pd=50 ps=50
 XIPD VICP VICP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XIPC VICP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* VICP booster while FC is high, three times the feed and the diode
+XIPSB BIP1 VICN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=2 nf=6 ad=21 as=21 pd=150 ps=150
+XIPS2 VICP FC BIP1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XIPD2 BIP2 FCB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XIPDB VICP VICP BIP2 VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=2 ad=3.5 as=3.5 pd=26 ps=26
 
 * DAC source line, four cascoded unit stacks of the DAC fed 4 uA, so that code 0 gives 12 unit currents
-XDBS VPBD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8
+XDBS DBS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8
+XDBW VPBD PDB DBS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* DAC line boosters while FC is high, eight times the feed and the diode
+XDBSB BDB1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=2 nf=4 ad=3.7 as=3.7 pd=30 ps=30
+XDBS2 VPBD FC BDB1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XDBDB VPBD VPBD BDB2 VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
+XDBD2 BDB2 FCB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XDB1 DBM1 VPBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XDC1 VPBD VPCD DBM1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XDB2 DBM2 VPBD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -112,18 +139,28 @@ XDC4 VPBD VPCD DBM4 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6
 XDBC VPBD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * DAC cascode line, long diode fed 1 uA
-XDCS VPCD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.7 ps=1.7
+XDCS DCS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.7 ps=1.7
+XDCW VPCD PDB DCS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XDCSB BDC1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=2 ad=1 as=1 pd=7.4 ps=7.4
+XDCS2 VPCD FC BDC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XDCDB VPCD VPCD BDC2 VDD sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8
+XDCD2 BDC2 FCB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XDCD VPCD VPCD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XDCC VPCD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* fast-charge pulse FC, high for about 250 ns after EN rises
-* TD is held at VDD in power-down and falls on 2.5 uA into 0.72 pF once the bias starts.
-* The pulse outlasts the VPB line's start by about 100 ns, so that the servo preset settles.
-XFTP TD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XFTN TD VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XFTC TD VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XFI1P TDN TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XFI1N TDN TD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
+* fast-charge pulse FC, high from EN until TU has risen to the inverter threshold
+* TU is held at VSS in power-down and rises on 4 uA into 0.72 pF. Because the pulse fires
+* whenever TU starts low, a start with EN already high and every node at VSS gets it too.
+XFTS FTS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8
+XFTN FTG PDB FTS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XFTD FTG FTG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XFTP TU FTG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XFTR TU PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XFTC TU VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XFI1P TUN TU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XFI1N TUN TU VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
+XFI3P TDN TUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XFI3N TDN TUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
 XFN1P FCM TDN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XFN2P FC PD FCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XFN1N FC TDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
@@ -131,16 +168,18 @@ XFN2N FC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps
 XFI2P FCB FC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XFI2N FCB FC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-* fast-charge boosters: four times each line's feed and diode, switched in while FC is high
+* fast-charge boosters: each line's feed and diode scaled up, switched in while FC is high
+* The VPC booster is fed from the IREF master at 120 uA, so that the cascode gates settle before
+* the folds start and couple into them.
 XNLSB BNL1 VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
 XNLS2 VNL FCB BNL1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XNLDB BNL2 VNL VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=18.6 as=18.6 pd=140 ps=140
 XNLD2 VNL FC BNL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XPCSB BPC1 VNL VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=18.6 as=18.6 pd=140 ps=140
-XPCS2 VPC FC BPC1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XPCDB BPCA BPCA VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23 as=23 pd=170 ps=170
-XPCRB BPCA BPC2 VSS sky130_fd_pr__res_high_po w=1 l=19
-XPCD2 VPC FCB BPC2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XPCSB BPC1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=14 as=14 pd=100 ps=100
+XPCS2 VPC FC BPC1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XPCDB BPCA BPCA BPCS VDD sky130_fd_pr__pfet_01v8 w=300 l=1 nf=24 ad=87 as=87 pd=620 ps=620
+XPCRB BPCA VPC VSS sky130_fd_pr__res_high_po w=2 l=10.3
+XPCD2 BPCS FCB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.3 as=2.3 pd=17 ps=17
 XNCSB BNC1 VPB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.6 as=4.6 pd=35 ps=35
 XNCS2 VNC FCB BNC1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XNCDB BNC2 VNC BNCR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.6 as=4.6 pd=35 ps=35
@@ -154,18 +193,62 @@ XTLS2 VTAIL FCB BTL1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6
 XTDB BTL2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23 as=23 pd=170 ps=170
 XTD2 VTAIL FC BTL2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
-* servo preset line: 20 times the slices' pull device, fed 50 uA while FC is high
-* The 2.5 uA a unit is above the pulls' own 0.8 to 1.3 uA, because a preset on the high side wakes
-* the filter faster. The line charges the servo capacitors in about 70 ns and draws nothing after.
-XFRS FRS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=42 ps=42
-XFRW VFPR FCB FRS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* servo preset line: 20 times the slices' pull device, fed 35 uA while HA is high
+* The 1.75 uA a unit sits between the pulls' settled need at tt and at ss_hot.
+XFRS FRS VPB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=2 nf=2 ad=2.4 as=2.4 pd=19 ps=19
+XFRW VFPR HAB FRS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XFRD VFPR VFPR VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=8 nf=2 ad=1.2 as=2.4 pd=9.6 ps=19
 
-* VCM at 0.58 VDD from res_high_po, cut in power-down
+* VCM at 0.58 VDD from res_high_po, the main divider cut at both ends in power-down
 * Set low for the PMOS cascodes at the top of the output swing at ss_hot.
-XVT VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=236.9
+XVTW VTT PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XVT VTT VCM VSS sky130_fd_pr__res_high_po w=1 l=236.9
 XVB VCM VCB VSS sky130_fd_pr__res_high_po w=1 l=327.1
 XVS VCB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XVC VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* node hold level VCF, about 2.4 kohm while HOLD is high and PD low
+XVFT VDD VFA VSS sky130_fd_pr__res_high_po w=2 l=16
+XVFS VFA HOLDB VFS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.3 as=2.3 pd=17 ps=17
+XVFP VFS PD VCF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.3 as=2.3 pd=17 ps=17
+XVFW VCF HOLD VFW VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XVFV VFW PDB VFB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+XVFR VFB VSS VSS sky130_fd_pr__res_high_po w=2 l=22
+* standby divider of 1.9 Mohm, on in power-down too, so that VCM and the held nodes keep their level
+XVTS VDD VCM VSS sky130_fd_pr__res_high_po w=0.35 l=859
+XVBS VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1187
+
+* HOLD while PD or FC is high and for about 120 ns after FC falls
+XTHP TH FCB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XTHQ TH PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XTHN TH PDB THS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XTHS THS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XTHC TH VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XHI0 HOLDB TH VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XHI3 HOLDB TH VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
+XHI1 HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XHI2 HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* HA, HOLD outside power-down, for the presets; VCF follows VCM while HA is low
+XHA1 HAP HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XHA2 HA PD HAP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XHA3 HA HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
+XHA4 HA PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
+XHA5 HAB HA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XHA6 HAB HA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XHVN VCF HAB VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XHVP VCF HA VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* fold gate preset VFR while HA is high: a slice's fold line four times over
+XFRT FRT HAB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.3 as=2.3 pd=17 ps=17
+XFRP FRK VFR FRT VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
+XFRK VFR VPC FRK FRK sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=16 ad=40 as=40 pd=290 ps=290
+XFRG VFR VCF FRZ FRZ sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
+XFRQ FRZ VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=8 ad=14.5 as=14.5 pd=106 ps=106
+XFRB VFR VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2.4 ad=0.5 as=0.5 pd=4 ps=4
+XFRF VFR VFPR VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.5 as=0.5 pd=4 ps=4
+
+* overdrive reference start: a current into EG while FC is high
+XEGB EGB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XEGS EG FCB EGB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 .ends pf_bias

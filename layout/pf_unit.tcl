@@ -623,12 +623,10 @@ proc draw_pf_ota {} {
     put XSD nfet_01v8 -9.5 $ys [dict merge $ring {w 2 l 1 nf 1}]
     put XPC nfet_01v8 12.5 $ys [dict merge $small {w 0.42 l 0.15 nf 1}]
 
-    # Place the NMOS cascodes and output clamps
+    # Place the NMOS cascodes
     set yn 23
     put XN1 nfet_01v8 -5 $yn [dict merge $ring {w 10 l 0.5 nf 2}]
     put XN2 nfet_01v8 5 $yn [dict merge $ring {w 10 l 0.5 nf 2}]
-    put XPO1 nfet_01v8 -9.5 [expr {$yn + 3}] [dict merge $small {w 0.42 l 0.15 nf 1}]
-    put XPO2 nfet_01v8 9.5 [expr {$yn + 3}] [dict merge $small {w 0.42 l 0.15 nf 1}]
 
     # Place the PMOS cascodes, each in its own well, and the fold clamp
     set yc 38.5
@@ -787,21 +785,12 @@ proc draw_pf_ota {} {
         vwire m3 $x 14.0 [expr {$yn - 2}]
     }
 
-    # Wire outputs at the NMOS cascodes and clamps
+    # Wire outputs at the NMOS cascodes
     set yo [expr {$yn + 2}]
-    strap XN1 {1} $yo [sx XPO1 0]
-    sdout XPO1 0 $yo
-    strap XN2 {1} $yo [sx XPO2 0]
-    sdout XPO2 0 $yo
+    strap XN1 {1} $yo
+    strap XN2 {1} $yo
     via2 -5 $yo
     via2 5 $yo
-    set ylo [expr {$yn + 1.4}]
-    sdout XPO1 1 $ylo
-    sdout XPO2 1 $ylo
-    hwire m2 $ylo [sx XPO1 1] -19
-    hwire m2 $ylo [sx XPO2 1] 19
-    via2 -19 $ylo
-    via2 19 $ylo
 
     # Run VNC and PD lanes
     set yvnc [expr {$yn + 5.6}]
@@ -812,10 +801,8 @@ proc draw_pf_ota {} {
     }
     hwire m2 $yvnc [fx XN2 0] $west
     pin VNC m2 $west $yvnc
-    foreach name {XPO1 XPO2 XPC} {
-        gateout $name 0 1 $ypd
-    }
-    hwire m2 $ypd [fx XPO1 0] $east
+    gateout XPC 0 1 $ypd
+    hwire m2 $ypd [fx XPC 0] $east
     pin PD m2 $east $ypd
 
     # Wire the PMOS cascodes
@@ -1027,8 +1014,7 @@ proc draw_pf_srv {} {
     set mn [mos pairn nfet_01v8 lt [expr {[lindex $mp 2] + 1.2}] 0 4 2 {VCM VCM} {T2B SD T1B}]
     set t2 [mos tails2 nfet_01v8 lt [expr {[lindex $mn 2] + 1.2}] 0 0.42 6 {VNB VNB} {T2B TG T2A}]
     set gs [mos gates nfet_01v8 lt [expr {[lindex $t2 2] + 1.2}] 0 2 0.5 {OUTP OUTN} {VSS TG VSS}]
-    set sc [mos clamp nfet_01v8 lt [expr {[lindex $gs 2] + 2.0}] 0 0.42 0.15 {PD} {SRO VSS}]
-    set sn [mos switchn nfet_01v8 lt [expr {[lindex $sc 2] + 1.9}] 0 1 0.15 {FC} {SRO VFPR}]
+    set sn [mos switchn nfet_01v8 lt [expr {[lindex $gs 2] + 2.0}] 0 1 0.15 {FC} {SRO VFPR}]
     set sp [mos switchp pfet_01v8 lt [expr {[lindex $sn 2] + 1.9}] 0 2 0.15 {FCB} {SRO VFPR}]
 
     # Place the mirror and the capacitor below, the capacitor under the second tails
@@ -1052,7 +1038,6 @@ proc draw_pf_srv {} {
     taps pairn {{T2B T2B -2.29} {g:VCM VCM -1.145} {SD SD 0} {rt VSS 1.145} {T1B T1B 2.29}}
     taps tails2 {{T2B T2B -6.29} {g:VNB VNB -3.1} {TG TG 0} {rt VSS 3.1} {T2A T2A 6.29}}
     taps gates {{VSS VSS -1.6} {g:OUTP OUTP -0.75} {g:OUTN OUTN 0.395} {TG TG 1.56}}
-    taps clamp {{g:PD PD -1.8} {SRO SRO -0.9} {VSS VSS 0.9}}
     taps switchn {{g:FC FC -1.8} {SRO SRO -0.9} {VFPR VFPR 0.9}}
     taps switchp {{g:FCB FCB -1.8} {SRO SRO -0.9} {VFPR VFPR 0.9} {rt VDD 1.8}}
 

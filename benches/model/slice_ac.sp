@@ -22,7 +22,7 @@ xd2 c2 code2 vdrv bench_drive
 xd3 c3 code3 vdrv bench_drive
 xd4 c4 code4 vdrv bench_drive
 xde e en vdrv bench_drive
-xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
+xs iref code0 code1 code2 code3 code4 en hld hldb ha hab vfr vcf vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
 
 * buffered copy of VCM that holds every undriven port
 eh hold 0 vcm 0 1
@@ -33,7 +33,7 @@ eap ap hold vda 0 0.5
 ean an hold vda 0 -0.5
 viap ap iap 0
 vian an ian 0
-xa iap ian hold hold oap oan cmca cmca srga sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xa iap ian hold hold oap oan cmca cmca srga sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 voap oap hold 0
 voan oan hold 0
 * bench servo: SRG is set so that the held outputs carry no common-mode current, as the
@@ -48,7 +48,7 @@ ebp bp hold vdb 0 0.5
 ebn bn hold vdb 0 -0.5
 vibp bp ibp 0
 vibn bn ibn 0
-xb hold hold ibp ibn obp obn cmcb cmcb srgb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xb hold hold ibp ibn obp obn cmcb cmcb srgb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 vobp obp hold 0
 vobn obn hold 0
 * bench servo: SRG is set so that the held outputs carry no common-mode current, as the
@@ -63,7 +63,7 @@ eop op hold vdo 0 0.5
 eon on hold vdo 0 -0.5
 vxp op xp 0
 vxn on xn 0
-xo hold hold hold hold xp xn cmco cmco srgo sroo vpfo vgo vgo vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xo hold hold hold hold xp xn cmco cmco srgo sroo vpfo vgo vgo vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 * bench servo: SRG is set so that the held outputs carry no common-mode current, as the
 * slice's own servo sets it in the filter; a 1 M, 1 pF lowpass keeps it slow like that servo
 bo srgxo 0 v = 0.9 + 1e6*(i(vxp)+i(vxn))

@@ -22,7 +22,7 @@ xd2 c2 code2 vdrv bench_drive
 xd3 c3 code3 vdrv bench_drive
 xd4 c4 code4 vdrv bench_drive
 xde e en vdrv bench_drive
-xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
+xs iref code0 code1 code2 code3 code4 en hld hldb ha hab vfr vcf vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
 
 * buffered copy of VCM that holds every undriven port
 eh hold 0 vcm 0 1
@@ -33,7 +33,7 @@ vd vd 0 dc 0
 * input A on the sweep, input B held, outputs held
 eaap aap hold vd 0 0.5
 eaan aan hold vd 0 -0.5
-xa aap aan hold hold aop aon cmca cmca srga sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xa aap aan hold hold aop aon cmca cmca srga sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 vaop aop hold 0
 vaon aon hold 0
 * bench servo: SRG is set so that the held outputs carry no common-mode current, as the
@@ -45,7 +45,7 @@ ca srga 0 1p
 * input B on the sweep, input A held, outputs held
 ebbp bbp hold vd 0 0.5
 ebbn bbn hold vd 0 -0.5
-xb hold hold bbp bbn bop bon cmcb cmcb srgb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xb hold hold bbp bbn bop bon cmcb cmcb srgb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 vbop bop hold 0
 vbon bon hold 0
 * bench servo: SRG is set so that the held outputs carry no common-mode current, as the
@@ -59,7 +59,7 @@ esumap sumap hold vd 0 0.5
 esuman suman hold vd 0 -0.5
 esumbp sumbp hold vd 0 0.5
 esumbn sumbn hold vd 0 -0.5
-xsum sumap suman sumbp sumbn sumop sumon cmcsum cmcsum srgsum srosum vpfsum vgsum vgsum vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xsum sumap suman sumbp sumbn sumop sumon cmcsum cmcsum srgsum srosum vpfsum vgsum vgsum vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 vsumop sumop hold 0
 vsumon sumon hold 0
 * bench servo: SRG is set so that the held outputs carry no common-mode current, as the
@@ -73,7 +73,7 @@ edifferenceap differenceap hold vd 0 0.5
 edifferencean differencean hold vd 0 -0.5
 edifferencebp differencebp hold vd 0 -0.5
 edifferencebn differencebn hold vd 0 0.5
-xdifference differenceap differencean differencebp differencebn differenceop differenceon cmcdifference cmcdifference srgdifference srodifference vpfdifference vgdifference vgdifference vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xdifference differenceap differencean differencebp differencebn differenceop differenceon cmcdifference cmcdifference srgdifference srodifference vpfdifference vgdifference vgdifference vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 vdifferenceop differenceop hold 0
 vdifferenceon differenceon hold 0
 * bench servo: SRG is set so that the held outputs carry no common-mode current, as the

@@ -22,7 +22,7 @@ xd2 c2 code2 vdrv bench_drive
 xd3 c3 code3 vdrv bench_drive
 xd4 c4 code4 vdrv bench_drive
 xde e en vdrv bench_drive
-xs iref code0 code1 code2 code3 code4 en vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
+xs iref code0 code1 code2 code3 code4 en hld hldb ha hab vfr vcf vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_support
 
 * buffered copy of VCM that holds every undriven port
 eh hold 0 vcm 0 1
@@ -31,7 +31,7 @@ eh hold 0 vcm 0 1
 vda vda 0 dc 0 ac 1
 eap ap hold vda 0 0.5
 ean an hold vda 0 -0.5
-xa ap an hold hold oap oan cmca cmca srga sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xa ap an hold hold oap oan cmca cmca srga sroa vpfa vga vga vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 gap oap hold oap hold 1m
 gan oan hold oan hold 1m
 * bench servo: SRG is set so that the held outputs carry no common-mode current, as the
@@ -44,7 +44,7 @@ ca srga 0 1p
 vdb vdb 0 dc 0 ac 1
 ebp bp hold vdb 0 0.5
 ebn bn hold vdb 0 -0.5
-xb hold hold bp bn obp obn cmcb cmcb srgb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr fc fcb pd pdb vdd 0 pf_unit
+xb hold hold bp bn obp obn cmcb cmcb srgb srob vpfb vgb vgb vcm vtail vpb vpc vnb vnc vicp vicn vfpr ha hab pd pdb vdd 0 pf_unit
 gbp obp hold obp hold 1m
 gbn obn hold obn hold 1m
 * bench servo: SRG is set so that the held outputs carry no common-mode current, as the
