@@ -149,3 +149,27 @@ Several changes that saved current at tt were simulated and not kept:
 ## Overdrive reference left off
 
 With its start-up trickle XRU lengthened from 8 to 20 um, to lower the overdrive at ff_hot, the overdrive reference found its off state at ss with low passives at -40 C. XRK then sinks 0.3 uA more than XRS brings through R_A, and the trickle no longer covers it. The tails fell to 70 uA and THD to -20 dBc. XRU is back at 8 um.
+
+## Servo leak with the nodes held at VCM
+
+The first hold of the ladder nodes at VCM in power-down raised the powered-down current to 61 uA at ff_hot. With the outputs at VCM and the servo capacitor clamped to VSS, each servo conducted from its mirror diode through the VCM-side pair, the 100 kohm degeneration and the output-side pair in reverse into the clamp. The servo clamp is gone from the slice, and the pull gate SRG is cut from the servo output SRO at the ladder and clamped to VSS there, so that the pull device draws nothing from the clamped fold line. A later version still leaked 1 uA through the preset line while the preset gate was closed in power-down; the presets now run on HA, which is HOLD outside power-down.
+
+## Fold preset replica left on
+
+The replica that presets the fold gate lines had its supply switch on PD, so it drew 50 uA for the whole active time and the active power at tt rose to 4.10 mW. Its switch now follows HA.
+
+## PMOS booster switches on the low side
+
+The VPC booster diode had its PMOS switch between the diode and the line. With the line near 0.4 V the switch had 0.4 V of gate drive and barely conducted, so VPC sat 0.35 V low while FC was high. Every PMOS booster switch now sits between VDD and its diode.
+
+## Trim code moved by the hold gates
+
+Transmission gates of 2 um and 4 um on the six ladder nodes lowered the edge at code 16 by 0.14%, which moved the trim at tt from code 16 to code 17 and the active power to 4.01 mW. The gates hold only against a 2.4 kohm line, so 0.42 um and 0.84 um are enough, and the trim is back at code 16.
+
+## Start from a rail without the pulse
+
+The fast-charge timer first ran from VDD down, so a start with EN already high and every node at VSS never saw the pulse. The servos then started from VSS without their preset, and the start from VSS at ss_hot ended 26 mV from the normal wake-up against 20 mV. The timer capacitor now charges up from VSS, so the pulse fires on every start from an unarmed state, and the start from VSS reads 0.2 mV at ss_hot.
+
+## Boosters that overshoot at the hand-over
+
+Several boosters left their line away from its value when FC fell, and the filter then had a second transient. A current of 2.5 uA into the overdrive reference node EG drove it 70 mV above its value and the tail line 14% high, and the wake-up at tt was 0.67 us against 0.56 us with 1.25 uA. The fold gate lines, preset only while FC was high, fell to 0.2 V when released, because the tail line was still high, and the nodes rose to 1.5 V. The presets now hold for about 120 ns after FC falls, while the lines settle without their boosters.
