@@ -56,12 +56,14 @@ XDX2 CP CX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XCP CP CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * overdrive reference: equal lvt devices whose gates differ by a = R_A * 5 uA
+* The pair is four times the area of its copies on EG, because its offset went straight into a
+* and cost 6 dB of THD in the worst mismatch sample at ss_cold; R_A sets the tail back at tt.
 * With I_q = 4 I_p the overdrive of XRP equals a, and EG sinks I_a = k a^2.
 XRS GQ CP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=57.2
+XRA GQ EG VSS sky130_fd_pr__res_high_po w=0.35 l=64
 XRK EG CX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XRP EG EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
-XRQ VPAO GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
+XRP EG EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.8 l=4 ad=1.1 as=1.1 pd=7.7 ps=7.7
+XRQ VPAO GQ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.8 l=4 ad=1.1 as=1.1 pd=7.7 ps=7.7
 XRD VPAO VPAO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
 XRM EG VPAI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XRU EG VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -149,9 +151,9 @@ XDCD VPCD VPCD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.6 p
 XDCC VPCD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * fast-charge pulse FC, high from EN until TU has risen to the inverter threshold
-* TU is held at VSS in power-down and rises on 4 uA into 0.72 pF. Because the pulse fires
+* TU is held at VSS in power-down and rises on 4.75 uA into 0.72 pF. Because the pulse fires
 * whenever TU starts low, a start with EN already high and every node at VSS gets it too.
-XFTS FTS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8
+XFTS FTS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8
 XFTN FTG PDB FTS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XFTD FTG FTG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XFTP TU FTG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -248,7 +250,7 @@ XFRB VFR VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2.4 ad=0.5 as=0.5 pd=4 ps=
 XFRF VFR VFPR VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.5 as=0.5 pd=4 ps=4
 
 * overdrive reference start: a current into EG while FC is high
-XEGB EGB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XEGB EGB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XEGS EG FCB EGB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 .ends pf_bias
