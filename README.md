@@ -55,33 +55,34 @@ signoff/pf_unit.toml checks the slice alone (DRC in KLayout and Magic, LVS in Ne
 
 The datasheet, doc/datasheet.md, gives every row with its margin, the trim, the power-down sequence and the main curves.
 
-Every figure below is from one `signoff run signoff/filter.toml` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with eight fixed-seed mismatch samples at every corner for the two mismatch rows, on the extracted slice (capacitance only, fingers merged), while the bias, DAC, logic and ladder wiring stay schematic with estimated loads. The last column gives the same run before the fold servo, for the rows that it changed.
+Every figure below is from one `signoff run signoff/filter.toml` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with eight fixed-seed mismatch samples at every corner for the two mismatch rows, on the extracted slice (capacitance only, fingers merged), while the bias, DAC, logic and ladder wiring stay schematic with estimated loads. The last column gives the same run of the previous design, before the wake-up sequence described in doc/design_review.rst.
 
-| row | bench | limit | tt | worst corner | before the fold servo, worst |
+| row | bench | limit | tt | worst corner | previous design, worst |
 |---|---|---|---|---|---|
-| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.22 dB | 0.35 dB (ss_hot) | 0.40 dB |
-| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 33.6 dB | 32.9 dB (ss_cold) | 32.6 dB |
-| passband edge error after trim | trim | at most 4% | 1.40% | 1.40% (tt) | 1.13% |
-| the same over mismatch | trim | at most 4% | | 2.18% (ff_cold sample 7) | 2.75% |
-| chosen code | trim | reported | 16 | 9 (ff_cold) to 25 (ss_hot); 6 to 28 over the samples | 7 to 19 |
-| untrimmed edge at code 16 | trim | reported | 9.86 MHz | 7.81 (ss_hot) to 12.81 MHz (ff_cold) | 9.30 to 13.77 MHz |
-| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 33.3 dB | 32.8 dB (ss_hot) | 32.5 dB |
-| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -48.9 dBc | -47.1 dBc (ss_cold) | -40.6 dBc |
-| the same over mismatch | thd | at most -40 dBc | | -41.9 dBc (ss_cold sample 7) | -27.5 dBc, 14 of 40 outside |
-| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 250 uV | 283 uV (ff_hot) | 278 uV |
-| wake-up | wake | at most 1 us | 0.58 us | 0.76 us (ss_hot) | 0.24 us |
-| wake-up, stretch | wake | 0.4 us | 0.58 us, missed | 0.76 us | |
-| wake-up after 100 ns of power-down | wake_gap | at most 1 us | 0.66 us | 0.77 us (ss_hot) | 0.23 us |
-| powered-down VDD current | standby | at most 5 uA | 0.89 uA | 1.30 uA (ff_hot) | 3.70 uA |
-| active power | power | at most 4 mW | 3.95 mW | | 3.76 mW |
-| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 1.40 deg | 1.71 deg (ss_hot), missed | 1.91 deg |
-| common-mode loop phase margin, servos included | cmfb_loop | at least 45 deg | 60.1 deg | 48.9 deg (ss_cold) | 62.8 deg |
-| V_B loop phase margin | vb_loop | at least 45 deg | 53.2 deg | 48.9 deg (ss_cold) | 63.8 deg |
-| bias replica loop phase margin | bias_loop | at least 45 deg | 67.9 deg | 67.3 deg (ff_cold) | 67.2 deg |
-| start from either rail, common mode | startup | at most 20 mV | 0.77 mV | 19.7 mV (ss_hot) | 0.004 mV |
-| start from either rail, tone amplitude | startup | at most 5% | 0.02% | 1.0% (ss_hot) | below 0.001% |
+| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.22 dB | 0.36 dB (ss_hot) | 0.35 dB |
+| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 33.5 dB | 32.9 dB (ss_cold) | 32.9 dB |
+| passband edge error after trim | trim | at most 4% | 1.04% | 1.04% (tt) | 1.40% |
+| the same over mismatch | trim | at most 4% | | 2.22% (ff_cold sample 4) | 2.18% |
+| chosen code | trim | reported | 16 | 9 (ff_cold) to 25 (ss_hot); 6 to 26 over the samples | 9 to 25 |
+| untrimmed edge at code 16 | trim | reported | 9.90 MHz | 7.89 (ss_hot) to 12.70 MHz (ff_cold) | 7.81 to 12.81 MHz |
+| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 33.3 dB | 32.8 dB (ss_hot) | 32.8 dB |
+| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -49.1 dBc | -46.9 dBc (ss_cold) | -47.1 dBc |
+| the same over mismatch | thd | at most -40 dBc | | -40.7 dBc (ss_cold sample 7) | -41.9 dBc, another draw |
+| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 248 uV | 281 uV (ff_hot) | 283 uV |
+| wake-up | wake | at most 1 us | 0.58 us | 0.72 us (ss_hot) | 0.98 us (ss_cold) |
+| wake-up, stretch | wake | 0.4 us | 0.58 us, missed | 0.72 us | 0.98 us |
+| wake-up after 100 ns of power-down | wake_gap | at most 1 us | 0.67 us | 0.75 us (ss_hot) | no row |
+| powered-down VDD current | standby | at most 5 uA | 0.89 uA | 1.30 uA (ff_hot) | 0.13 uA |
+| active power | power | at most 4 mW | 3.93 mW | | 3.95 mW |
+| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 1.40 deg | 1.72 deg (ss_hot), missed | 1.71 deg |
+| common-mode loop phase margin, servos included | cmfb_loop | at least 45 deg | 59.7 deg | 48.6 deg (ss_cold) | 48.9 deg |
+| V_B loop phase margin | vb_loop | at least 45 deg | 53.3 deg | 48.6 deg (ss_cold) | 48.9 deg |
+| bias replica loop phase margin | bias_loop | at least 45 deg | 67.9 deg | 67.5 deg (ff_cold) | 67.3 deg |
+| model against transistors, passband edge | model | at most 3% | 0.23% | 0.24% (ff_cold) | 0.28% |
+| start from either rail, common mode | startup | at most 20 mV | 0.004 mV | 3.3 mV (ss_cold) | 19.7 mV (ss_hot) |
+| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | 0.31% (ss_cold) | 1.0% (ss_hot) |
 
-Every row of the specification is met. The margins that the fold servo and the stronger V_B amplifier cost are in the common-mode and V_B loop margins, and the active power, which sits 0.4 uW over the 3.95 mW that this design allows itself (listed in signoff/pending). The wake-up now takes 0.46 to 0.76 us, and 0.64 to 0.77 us after 100 ns of power-down (runs of signoff sim on the extracted slice). The whole run took 11 min 22 s of wall time and 62 CPU-minutes on 8 cores (`signoff run` of both configurations). Outside CI, 16 samples at every corner gave -41.9 dBc at worst, a second draw (`--seed 2`) -40.2 dBc (ff_cold), and the seven crossings of review/crossings.toml met every binding row but the wake-up at ff 85 C 1.9 V with res and cap high (1.05 us, listed). The design review, doc/design_review.rst, gives these runs.
+Every row of the specification is met. The thinnest margins are the THD over mismatch (0.7 dB, ss_cold sample 7), the common-mode and V_B loop margins at ss_cold (3.6 deg) and the passband edge error at tt. The whole run of both configurations took 15 min 38 s of wall time and 112 CPU-minutes on 8 cores. The wake-up after power-downs of other lengths, over mismatch and at the crossings of review/crossings.toml is given in the design review, doc/design_review.rst.
 
 ### Unit slice
 
@@ -158,15 +159,14 @@ Figures from the model, from the `model` bench of the same sign-off run on the e
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | trimmed code | 16 | 11 | 25 | 9 | 22 |
-| transistor edge, MHz | 9.860 | 10.029 | 9.936 | 10.118 | 9.995 |
-| model edge, MHz | 9.835 | 10.007 | 9.920 | 10.090 | 9.967 |
-| model against transistor (limit 3%) | 0.25% | 0.21% | 0.16% | 0.28% | 0.28% |
-| input noise, 0.1 to 10 MHz, uV | 249.2 | 212.2 | 230.8 | 256.2 | 282.3 |
-| THD, dBc | -46.6 | -45.1 | -48.6 | -45.2 | -45.5 |
-| stopband, dB | 33.1 | 32.8 | 32.7 | 33.6 | 33.5 |
-| G at the trimmed code, uS | 158.3 | 180.2 | 174.8 | 148.1 | 142.9 |
+| transistor edge, MHz | 9.896 | 10.071 | 10.036 | 10.040 | 10.033 |
+| model edge, MHz | 9.872 | 10.048 | 10.025 | 10.016 | 10.012 |
+| model against transistor (limit 3%) | 0.23% | 0.23% | 0.11% | 0.24% | 0.21% |
+| input noise, 0.1 to 10 MHz, uV | 247.4 | 210.3 | 226.4 | 259.3 | 280.2 |
+| THD, dBc | -46.8 | -45.2 | -49.9 | -45.1 | -45.7 |
+| stopband, dB | 33.1 | 32.8 | 32.6 | 33.6 | 33.4 |
 
-The model's noise lies within 0.5% of the noise bench at every corner. Its THD comes from DC coefficients alone and reads 1.3 to 3.9 dB worse than the thd bench, so the model does not stand in for the thd bench. The tests of the model are in tests/test_model.py and run with `make pytest`.
+The model's noise lies within 0.5% of the noise bench at every corner. Its THD comes from DC coefficients alone and reads between 1.0 dB better (ss_hot) and 4.1 dB worse (ff_hot) than the thd bench, so the model does not stand in for the thd bench. The tests of the model are in tests/test_model.py and run with `make pytest`.
 
 ![Passband edge against code](doc/sweep.png)
 

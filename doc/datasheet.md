@@ -55,45 +55,46 @@ Each figure comes from one `signoff run signoff/filter.toml` on the extracted sl
 
 | parameter | conditions | limit | tt | worst corner | margin |
 |---|---|---|---|---|---|
-| passband gain | 2 MHz, code 16 | -1 to 1 dB | 0.22 dB | 0.35 dB (ss_hot) | 0.65 dB |
-| 50 MHz below 2 MHz | code 16 | at least 24 dB | 33.6 dB | 32.9 dB (ss_cold) | 8.9 dB |
-| passband edge error | trimmed code | at most 4% | 1.40% | 1.40% (tt) | 2.60% |
-| passband edge error over mismatch | trimmed code, 8 samples | at most 4% | | 2.18% (ff_cold sample 7) | 1.82% |
+| passband gain | 2 MHz, code 16 | -1 to 1 dB | 0.22 dB | 0.36 dB (ss_hot) | 0.64 dB |
+| 50 MHz below 2 MHz | code 16 | at least 24 dB | 33.5 dB | 32.9 dB (ss_cold) | 8.9 dB |
+| passband edge error | trimmed code | at most 4% | 1.04% | 1.04% (tt) | 2.96% |
+| passband edge error over mismatch | trimmed code, 8 samples | at most 4% | | 2.22% (ff_cold sample 4) | 1.78% |
 | stopband attenuation | 2.5 fp to 100 MHz, trimmed code | at least 24 dB | 33.3 dB | 32.8 dB (ss_hot) | 8.8 dB |
-| THD | 2 MHz, 200 mV peak differential | at most -40 dBc | -48.9 dBc | -47.1 dBc (ss_cold) | 7.1 dB |
-| THD over mismatch | as above, 8 samples | at most -40 dBc | -45.4 dBc | -41.9 dBc (ss_cold sample 7) | 1.9 dB |
-| input-referred noise | 0.1 to 10 MHz, from .noise | at most 300 uV | 250 uV | 283 uV (ff_hot) | 17 uV |
-| wake-up time | EN to output CM within 20 mV and 5 MHz tone within 5% | at most 1 us | 0.78 us | 0.98 us (ss_cold) | 0.02 us |
-| powered-down VDD current | EN low, IREF excluded | at most 5 uA | 0.001 uA | 0.13 uA (ff_hot) | 4.87 uA |
-| active power | tt only | at most 4 mW | 3.95 mW | | 0.05 mW |
-| common-mode loop phase margin | nodes 1, 3 and 4, fast loops and servos | at least 45 deg | 60.1 deg | 48.9 deg (ss_cold) | 3.9 deg |
-| V_B loop phase margin | loaded by the quads | at least 45 deg | 53.2 deg | 48.9 deg (ss_cold) | 3.9 deg |
-| bias replica loop phase margin | loaded as in the filter | at least 45 deg | 67.9 deg | 67.3 deg (ff_cold) | 22.3 deg |
-| start from either rail | output CM and tone amplitude against a normal wake-up | at most 20 mV and 5% | 0.77 mV and 0.02% | 19.7 mV and 1.0% (ss_hot) | 0.3 mV |
-| model against transistors | passband edge at the trimmed code | at most 3% | 0.25% | 0.28% (ff_cold, ff_hot) | 2.72% |
-| input-referred noise, model | as above | | 249 uV | 282 uV (ff_hot) | |
-| THD, model | 2 MHz, 200 mV peak | | -46.6 dBc | -45.1 dBc (ss_cold) | |
-| stopband attenuation, model | as above | | 33.1 dB | 32.7 dB (ss_hot) | |
+| THD | 2 MHz, 200 mV peak differential | at most -40 dBc | -49.1 dBc | -46.9 dBc (ss_cold) | 6.9 dB |
+| THD over mismatch | as above, 8 samples | at most -40 dBc | -44.4 dBc | -40.7 dBc (ss_cold sample 7) | 0.7 dB |
+| input-referred noise | 0.1 to 10 MHz, from .noise | at most 300 uV | 248 uV | 281 uV (ff_hot) | 19 uV |
+| wake-up time | EN to output CM within 20 mV and 5 MHz tone within 5% | at most 1 us | 0.58 us | 0.72 us (ss_hot) | 0.28 us |
+| wake-up after 100 ns of power-down | as above, from a settled active state, code 16 | at most 1 us | 0.67 us | 0.75 us (ss_hot) | 0.25 us |
+| powered-down VDD current | EN low, IREF excluded | at most 5 uA | 0.89 uA | 1.30 uA (ff_hot) | 3.70 uA |
+| active power | tt only | at most 4 mW | 3.93 mW | | 0.07 mW |
+| common-mode loop phase margin | nodes 1, 3 and 4, fast loops and servos | at least 45 deg | 59.7 deg | 48.6 deg (ss_cold) | 3.6 deg |
+| V_B loop phase margin | loaded by the quads | at least 45 deg | 53.3 deg | 48.6 deg (ss_cold) | 3.6 deg |
+| bias replica loop phase margin | loaded as in the filter | at least 45 deg | 67.9 deg | 67.5 deg (ff_cold) | 22.5 deg |
+| start from either rail | output CM and tone amplitude against a normal wake-up | at most 20 mV and 5% | 0.004 mV and below 0.001% | 3.3 mV and 0.31% (ss_cold) | 16.7 mV |
+| model against transistors | passband edge at the trimmed code | at most 3% | 0.23% | 0.24% (ff_cold) | 2.76% |
+| input-referred noise, model | as above | | 247 uV | 280 uV (ff_hot) | |
+| THD, model | 2 MHz, 200 mV peak | | -46.8 dBc | -45.1 dBc (ff_cold) | |
+| stopband attenuation, model | as above | | 33.1 dB | 32.6 dB (ss_hot) | |
 
-The model's THD uses the DC third-order coefficients of the slice alone, and reads 1.3 to 3.9 dB worse than the transistor THD bench, so it does not stand in for it.
+The model's THD uses the DC third-order coefficients of the slice alone, and reads between 1.0 dB better and 4.1 dB worse than the transistor THD bench, so it does not stand in for it.
 
-Two stretch goals are missed. The wake-up takes 0.77 to 0.98 us against 0.4 us, and the unit integrator's phase error at 10 MHz with a 1 pF load is 1.40 deg at tt and 1.71 deg at ss_hot against 1.5 deg.
+Two stretch goals are missed. The wake-up takes 0.58 to 0.72 us against 0.4 us, and the unit integrator's phase error at 10 MHz with a 1 pF load is 1.40 deg at tt and 1.72 deg at ss_hot against 1.5 deg.
 
-The THD over mismatch holds at every corner. Each slice's fold servo holds its node's common mode within a few millivolts of VCM and keeps the branch current at its nominal 42 to 46 uA, whatever the mismatch of the fold line, so the quads keep their range. Outside the sign-off run, 16 samples at every corner gave -41.9 dBc at worst (ss_cold and ff_cold) and another draw of eight samples (`--seed 2`) -40.2 dBc at ff_cold. Over 32 samples of the review bench on the schematic, one sample at ss_cold reads -38.3 dBc; it combines a low draw of the overdrive reference with node offsets of 20 to 33 mV.
+The THD over mismatch holds at every corner, with 0.7 dB to spare in the worst of the 40 samples (ss_cold sample 7). Each slice's fold servo holds its node's common mode within a few millivolts of VCM and keeps the branch current at its nominal 42 to 46 uA, whatever the mismatch of the fold line, so the quads keep their range. The worst samples are set either by the quads or by the offset of the overdrive reference pair, whose area was quadrupled for this reason. The design review, doc/design_review.rst, gives the mismatch runs outside the sign-off.
 
 The control logic meets its bench and flow rows: no failures of the self-checking bench over all 64 input combinations, no unknown outputs while EN is low, no routing or DRC violations in the stock OpenROAD flow, and 3.86 ns of setup slack (slow corner) and 4.44 ns of hold slack (fast corner) against a 10 ns virtual clock with a 5% derate.
 
 ### Passband gain over mismatch
 
-The thd bench prints the output amplitude of its 2 MHz tone of 200 mV peak at the trimmed code as thd.tone_mv. The table gives the eight mismatch samples of the same sign-off run, each corner against its own nominal run. The gain spread comes from the slices' own spread of G and of the node capacitors; at tt, ss_cold and ss_hot the highest sample is also the one with the most distortion (-41.9 dBc at ss_cold), because its nodes swing furthest.
+The thd bench prints the output amplitude of its 2 MHz tone of 200 mV peak at the trimmed code as thd.tone_mv. The table gives the eight mismatch samples of the same sign-off run, each corner against its own nominal run. The gain spread comes from the slices' own spread of G and of the node capacitors; the sample with the most distortion (ss_cold sample 7, -40.7 dBc) has the second highest amplitude at ss_cold (211.0 mV), because its nodes swing further than most.
 
 | corner | nominal | lowest and highest sample | spread |
 |---|---|---|---|
-| tt | 197.1 mV | 188.6 to 211.0 mV | -0.39 to +0.59 dB |
-| ss_cold | 197.5 mV | 187.4 to 214.2 mV | -0.46 to +0.71 dB |
-| ss_hot | 197.5 mV | 190.6 to 207.8 mV | -0.31 to +0.44 dB |
-| ff_cold | 196.5 mV | 184.7 to 217.5 mV | -0.54 to +0.88 dB |
-| ff_hot | 196.8 mV | 189.1 to 209.4 mV | -0.34 to +0.54 dB |
+| tt | 197.3 mV | 188.1 to 208.7 mV | -0.41 to +0.49 dB |
+| ss_cold | 197.7 mV | 186.0 to 211.9 mV | -0.53 to +0.60 dB |
+| ss_hot | 197.8 mV | 190.9 to 207.0 mV | -0.31 to +0.40 dB |
+| ff_cold | 196.5 mV | 182.4 to 212.8 mV | -0.65 to +0.69 dB |
+| ff_hot | 196.9 mV | 189.1 to 206.9 mV | -0.35 to +0.43 dB |
 
 ## Trim
 
@@ -115,12 +116,12 @@ The untrimmed edge at code 16 spreads from 7.81 to 12.81 MHz over the corners. E
 
 While EN is low, pf_ctrl holds every D bit low and PD high. pf_bias clamps the NMOS gate lines to VSS and the PMOS gate lines to VDD and cuts the main VCM divider. A standby divider of 1.9 Mohm stays on and keeps VCM at 0.58 VDD, and transmission gates tie the six ladder nodes to it, so the filter waits at its own common mode rather than at VSS. The IREF master keeps its current, which comes from your reference and is not counted in the VDD pin, so IREF must stay on. The VDD pin draws 1.30 uA at most (ff_hot), most of it in the standby divider.
 
-When EN rises, a pulse FC of about 240 ns, timed by the IREF master, switches in boosters on the PMOS, DAC, I_CF and cascode lines and a start current into the overdrive reference. A hold signal keeps the ladder nodes tied to a 2.4 kohm line at VCM, the fold gate lines tied to a replica of a slice's fold line, and the servos at their preset, until about 120 ns after FC falls. The lines then settle on their own mirrors before the filter is released. The filter is within 20 mV of its output common mode and within 5% of its settled amplitude after 0.58 us at tt and 0.76 us at most (ss_hot), and after 100 ns of power-down from an active state it wakes in 0.80 us at most. You should gate the receiver's sampling for 1 us after EN rises.
+When EN rises, a pulse FC of about 240 ns, timed by the IREF master, switches in boosters on the PMOS, DAC, I_CF and cascode lines and a start current into the overdrive reference. A hold signal keeps the ladder nodes tied to a 2.4 kohm line at VCM, the fold gate lines tied to a replica of a slice's fold line, and the servos at their preset, until about 120 ns after FC falls. The lines then settle on their own mirrors before the filter is released. The filter is within 20 mV of its output common mode and within 5% of its settled amplitude after 0.58 us at tt and 0.72 us at most (ss_hot), and after 100 ns of power-down from an active state it wakes in 0.75 us at most. The table is from the sign-off run on the extracted slice. You should gate the receiver's sampling for 1 us after EN rises.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| wake-up (us) | 0.58 | 0.71 | 0.76 | 0.46 | 0.72 |
-| wake-up after 100 ns of power-down (us) | 0.66 | 0.71 | 0.77 | 0.64 | 0.63 |
+| wake-up (us) | 0.58 | 0.69 | 0.72 | 0.61 | 0.69 |
+| wake-up after 100 ns of power-down (us) | 0.67 | 0.69 | 0.75 | 0.74 | 0.58 |
 | powered-down VDD current (uA) | 0.89 | 0.78 | 0.74 | 1.09 | 1.30 |
 
 ![Wake-up at tt](wake.png)

@@ -172,4 +172,8 @@ The fast-charge timer first ran from VDD down, so a start with EN already high a
 
 ## Boosters that overshoot at the hand-over
 
-Several boosters left their line away from its value when FC fell, and the filter then had a second transient. A current of 2.5 uA into the overdrive reference node EG drove it 70 mV above its value and the tail line 14% high, and the wake-up at tt was 0.67 us against 0.56 us with 1.25 uA. The fold gate lines, preset only while FC was high, fell to 0.2 V when released, because the tail line was still high, and the nodes rose to 1.5 V. The presets now hold for about 120 ns after FC falls, while the lines settle without their boosters.
+Several boosters left their line away from its value when FC fell, and the filter then had a second transient. A start current of 2.5 uA into the overdrive reference node EG drove it 70 mV above its value and the tail line 14% high, and the wake-up at tt was 0.67 us against 0.56 us with 1.25 uA (before the reference pair was enlarged, which took the current back to 2.5 uA). The fold gate lines, preset only while FC was high, fell to 0.2 V when released, because the tail line was still high, and the nodes rose to 1.5 V. The presets now hold for about 120 ns after FC falls, while the lines settle without their boosters.
+
+## THD over mismatch lost to a new draw
+
+The wake-up devices added to pf_bias and removed from the slice changed the fixed-seed mismatch draw of every later device, and the CI's eight samples then read -38.97 dBc at ss_cold sample 7 and -39.22 dBc at ff_cold sample 7. The circuit itself was not worse: with the ladder put first in the netlist, so that both designs drew the same slices, the new design read within 0.5 dB of the old one or better in seven of eight samples at ss_cold. Switching the mismatch off by group (review/mismatch_off.py) gave 6.2 dB back in sample 7 for pf_bias alone, 3.9 dB of it from the overdrive reference pair XRP and XRQ, whose offset goes straight into the overdrive a of every tail. The pair is now four times its area at the same W/L (3.8 by 4 um), which moved a at tt, and R_A is lengthened from 57.2 to 64 um to set the tail back. Sample 7 now reads -40.7 dBc at ss_cold, and the active power at tt fell from 3.950 to 3.927 mW. Two other attempts are kept only here: the pair at 4 um long with its copies XGAS and XGAC too (3.25 mW, THD -41.4 dBc at ss_cold), and the pair at twice its width at 2 um (3.62 mW, -45.5 dBc at ss_cold nominal and -36.6 dBc over the samples).
