@@ -25,12 +25,12 @@ Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode
 | pf_ota | circuits/pf_ota.spice | two quads on nfet_01v8_lvt with bodies on CR1 and CR2, fold line from the tail, PMOS folded cascode, sinks on res_high_po |
 | pf_vb | circuits/pf_vb.spice | R_B on res_high_po, I_CF copies, pass device and PMOS-input loop amplifier, tail |
 | pf_cmfb | circuits/pf_cmfb.spice | degenerated differential-difference amplifier with a current output |
-| pf_srv | circuits/pf_srv.spice | fold servo: degenerated differential-difference integrator on 0.31 pF, gated by the outputs, preset from VFPR during the fast-charge pulse |
+| pf_srv | circuits/pf_srv.spice | fold servo: degenerated differential-difference integrator on 0.31 pF, gated by the outputs, preset from VFPR during a wake-up |
 | pf_unit | circuits/pf_unit.spice | the slice |
 | pf_dac | circuits/pf_dac.spice | 12 always-on and 31 switched cascoded PMOS units of 1 uA |
-| pf_bias | circuits/pf_bias.spice | IREF master, gate lines, overdrive reference, replica half quad, I_CF diode, VCM divider at 0.58 VDD, power-down clamps, fast-charge pulse and boosters, servo preset line |
+| pf_bias | circuits/pf_bias.spice | IREF master, gate lines, overdrive reference, replica half quad, I_CF diode, VCM divider at 0.58 VDD with a standby divider, power-down clamps, fast-charge pulse and boosters, hold timing, node hold line, fold gate and servo preset lines |
 | pf_ctrl | rtl/pf_ctrl.sv | CODE gated by EN with complements, PD and PDB buffered; synthesised to sky130_fd_sc_hd |
-| pf_filter | circuits/pf_filter.spice | pf_ladder (four slices and the MIM capacitors) and pf_support (logic, DAC and bias), with the estimated wire loads |
+| pf_filter | circuits/pf_filter.spice | pf_ladder (four slices, the MIM capacitors, the node hold gates and the preset gates) and pf_support (logic, DAC and bias), with the estimated wire loads |
 
 ## Layout
 

@@ -116,7 +116,7 @@ The untrimmed edge at code 16 spreads from 7.81 to 12.81 MHz over the corners. E
 
 While EN is low, pf_ctrl holds every D bit low and PD high. pf_bias clamps the NMOS gate lines to VSS and the PMOS gate lines to VDD and cuts the main VCM divider. A standby divider of 1.9 Mohm stays on and keeps VCM at 0.58 VDD, and transmission gates tie the six ladder nodes to it, so the filter waits at its own common mode rather than at VSS. The IREF master keeps its current, which comes from your reference and is not counted in the VDD pin, so IREF must stay on. The VDD pin draws 1.30 uA at most (ff_hot), most of it in the standby divider.
 
-When EN rises, a pulse FC of about 240 ns, timed by the IREF master, switches in boosters on the PMOS, DAC, I_CF and cascode lines and a start current into the overdrive reference. A hold signal keeps the ladder nodes tied to a 2.4 kohm line at VCM, the fold gate lines tied to a replica of a slice's fold line, and the servos at their preset, until about 120 ns after FC falls. The lines then settle on their own mirrors before the filter is released. The filter is within 20 mV of its output common mode and within 5% of its settled amplitude after 0.58 us at tt and 0.72 us at most (ss_hot), and after 100 ns of power-down from an active state it wakes in 0.75 us at most. The table is from the sign-off run on the extracted slice. You should gate the receiver's sampling for 1 us after EN rises.
+When EN rises, a pulse FC of about 200 ns, timed by the IREF master, switches in boosters on the PMOS, DAC, I_CF and cascode lines and a start current into the overdrive reference. A hold signal keeps the ladder nodes tied to a 2.4 kohm line at VCM, the fold gate lines tied to a replica of a slice's fold line, and the servos at their preset, until about 120 ns after FC falls. The lines then settle on their own mirrors before the filter is released. The filter is within 20 mV of its output common mode and within 5% of its settled amplitude after 0.58 us at tt and 0.72 us at most (ss_hot), and after 100 ns of power-down from an active state it wakes in 0.75 us at most. The table is from the sign-off run on the extracted slice. You should gate the receiver's sampling for 1 us after EN rises.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
