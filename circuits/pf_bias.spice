@@ -73,9 +73,9 @@ XREC EG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 
 * replica half quad: pair-A device at overdrive a on RS1, pair-B device V_B lower on RS2
 * Their sum, scaled to the quads, is the tail of every slice, so a holds at every corner and code.
 * The drains go to VDD and the currents are copied from the sinks, so the replica stays saturated.
-XGA VDD VCM RS1 RS1 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XGA VDD VCM RS1 RS1 sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
 XGAS RS1 EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
-XGB VDD VCM RS2 RS2 sky130_fd_pr__nfet_01v8_lvt w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+XGB VDD VCM RS2 RS2 sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
 XGBS RS2 VGRI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 
 * replica V_B, as in the slices

@@ -6,7 +6,6 @@
 .param cw_signal=20f
 
 * slices: A and B share node 1, its CMC line, its servo and their fold gate line
-* The slices' servo preset ports FC and FCB take HA and HAB.
 XA INP INN INP INN V1P V1N CMC1 CMO1 SRG1 SRO1 VPF1 VGA VGA VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR HA HAB PD PDB VDD VSS pf_unit
 XB V1N V1P V4N V4P V1P V1N CMC1 CMO1 SRG1 SRO1 VPF1 VGB VGB VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR HA HAB PD PDB VDD VSS pf_unit
 XC V1P V1N OUTN OUTP V4P V4N CMC4 CMO4 SRG4 SRO4 VPFC VGC VGC VCM VTAIL VPB VPC VNB VNC VICP VICN VFPR HA HAB PD PDB VDD VSS pf_unit
@@ -14,14 +13,14 @@ XD V4P V4N OUTN OUTP OUTP OUTN CMC3 CMO3 SRG3 SRO3 VPFD VGD VGD VCM VTAIL VPB VP
 
 * node capacitors, per side, less the OTA, wire and load capacitance they absorb
 * C1 = C3 = 3.28 pF, C4 = 2.84 pF and C2 = 0.35 pF in all, for G = 173 uS at 10 MHz
-* absorbed: about 80 fF an OTA output, 47 fF an OTA input, 20 fF of wire, 0.52 pF of load at node 3,
+* absorbed: about 80 fF an OTA output, 220 fF an OTA input, 20 fF of wire, 0.52 pF of load at node 3,
 * and the drawn slice's wiring and junctions, which lowered the untrimmed edge by 1.1% at tt
-XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=38.57 l=38.57
-XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=38.57 l=38.57
-XC4P V4P VSS sky130_fd_pr__cap_mim_m3_1 w=36.18 l=36.18
-XC4N V4N VSS sky130_fd_pr__cap_mim_m3_1 w=36.18 l=36.18
-XC3P OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=35.55 l=35.55
-XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=35.55 l=35.55
+XC1P V1P VSS sky130_fd_pr__cap_mim_m3_1 w=36.32 l=36.32
+XC1N V1N VSS sky130_fd_pr__cap_mim_m3_1 w=36.32 l=36.32
+XC4P V4P VSS sky130_fd_pr__cap_mim_m3_1 w=33.79 l=33.79
+XC4N V4N VSS sky130_fd_pr__cap_mim_m3_1 w=33.79 l=33.79
+XC3P OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=33.11 l=33.11
+XC3N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=33.11 l=33.11
 XC2P V1P OUTP sky130_fd_pr__cap_mim_m3_1 w=13.13 l=13.13
 XC2N V1N OUTN sky130_fd_pr__cap_mim_m3_1 w=13.13 l=13.13
 

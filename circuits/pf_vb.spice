@@ -22,7 +22,10 @@ XA1 AD Q AS AS sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.6 as=4.6 pd=33 ps=33
 XA2 VGO CR2 AS AS sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.6 as=4.6 pd=33 ps=33
 XAL1 AD AD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XAL2 VGO AD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
-XCG VGO VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The zero of R_Z and C_G takes back the phase of the poles at CR1 and CR2, which fell with the
+* gate capacitance of the larger quads; a larger C_G cost 1.4 dB of THD at ss_cold instead.
+XCG ZC VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRZ VGO ZC VSS sky130_fd_pr__res_high_po w=0.35 l=4
 XVGC VGO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * tail from the replica line, 80 fingers of 5 um for a low Vdsat at CR2
