@@ -598,11 +598,16 @@ proc draw_pf_ota {} {
     set east 28
 
     # Place the quads and tail copy
-    # Fingers of each quad row: dummy, pair A, pair B, pair B, pair A, dummy.
-    # Stripes 0 1 3 5 6 carry the row's source, stripe 2 FX and stripe 4 FY.
-    put R1 nfet_01v8_lvt 0 0 [dict merge $tied {w 4.5 l 1 nf 6}]
-    put R2 nfet_01v8_lvt 0 -8.5 [dict merge $tied {w 4.5 l 1 nf 6}]
-    put TG nfet_01v8_lvt 0.645 -16 [dict merge $tied {w 1.25 l 1 nf 4}]
+    # Each quad device is two fingers of 4.5/2 mirrored about its row's centre, so that every device
+    # and every pair has the row's centroid: dummy, A1, B1, B2, A2, A2, B2, B1, A1, dummy. Stripes 2
+    # and 8 carry FX, 4 and 6 FY, the rest the row's source. The rows sit one finger pitch east of
+    # the OTA's axis, which keeps the gate risers off the well tie at x = 0 and the four west
+    # resistors inside the west edge. Each tail copy is two fingers of 1.25/2 mirrored the same way,
+    # half a pitch off the quads, so that its gate risers fall between those of the CR2 row.
+    set qx 2.29
+    put R1 nfet_01v8_lvt $qx 0 [dict merge $tied {w 4.5 l 2 nf 10}]
+    put R2 nfet_01v8_lvt $qx -8.5 [dict merge $tied {w 4.5 l 2 nf 10}]
+    put TG nfet_01v8_lvt [expr {$qx + 1.145}] -16 [dict merge $tied {w 1.25 l 2 nf 8}]
 
     # Place the tail source, bias sink and servo pull
     put XTC nfet_01v8 -3 -25 [dict merge $tied {w 6.25 l 1 nf 2}]
@@ -611,8 +616,8 @@ proc draw_pf_ota {} {
 
     # Place the resistors with their top ends in line, XRD as five equal pieces in series
     set ry -7
-    foreach {name x l} {XRS1 -8.8 15.48 XRDA -11.3 17.8 XRDB -13.8 17.8 XRDC -16.3 17.8
-            XRS2 8.8 15.48 XRDD 11.3 17.8 XRDE 13.8 17.8} {
+    foreach {name x l} {XRS1 -14.1 15.48 XRDA -16.6 17.8 XRDB -19.1 17.8 XRDC -21.6 17.8
+            XRS2 18.7 15.48 XRDD 21.2 17.8 XRDE 23.7 17.8} {
         put $name res_high_po_0p69 $x [expr {$ry + (17.8 - $l) / 2.0}] [list w 1 l $l guard 0]
     }
 
@@ -641,29 +646,32 @@ proc draw_pf_ota {} {
     put XFDC pfet_01v8 26 [expr {$yf + 1.5}] [dict merge $small {w 1 l 0.15 nf 1}]
 
     # Isolate the quads and tail copy, and tie the deep n-well ring to VDD
-    lassign [isolate -6.3 -19.3 6.3 5.2 {R1 R2 TG} 0] xw yw
+    lassign [isolate -11.6 -19.3 16.2 5.2 {R1 R2 TG} 0] xw yw
 
     # Wire quad sources, dummies and bodies
-    strap R1 {0 1 3 5 6} -1.5 [ringx R1 -1] [ringx R1 1] $west
-    strap R2 {0 1 3 5 6} -10 [ringx R2 -1] [ringx R2 1] $west
+    strap R1 {0 1 3 5 7 9 10} -1.5 [ringx R1 -1] [ringx R1 1] $west
+    strap R2 {0 1 3 5 7 9 10} -10 [ringx R2 -1] [ringx R2 1] $west
     ringtie R1 -1.5
     ringtie R2 -10
     pin CR1 m2 $west -1.5
     pin CR2 m2 $west -10
     foreach name {R1 R2} {
         dummytie $name 0 0 1
-        dummytie $name 5 6 1
+        dummytie $name 9 10 1
     }
 
-    # Drop quad drains onto FX and FY
+    # Strap quad drains and drop them onto FX and FY
     foreach name {R1 R2} {
-        set y [expr {[par $name y] + 1.5}]
-        stack [sx $name 2] $y 1 3
-        stack [sx $name 4] $y 1 3
+        set y [par $name y]
+        strap $name {2 8} [expr {$y + 1.5}]
+        strap $name {4 6} $y
+        via2 -1.29 [expr {$y + 1.5}]
+        via2 1.29 $y
     }
 
     # Run input lanes above and below the quads
     # Each row takes its gates in its own order: pair B's drains cross between the rows.
+    # A net's first finger is listed, and its second is the mirror image in the row.
     set upper {INAP 6.2 INBP 6.8 INBN 7.4 INAN 8.0}
     set lower {INAP -12.6 INBP -13.2 INBN -13.8 INAN -14.4}
     set join {INAP -5.0 INBP -5.7 INBN 5.0 INAN 5.7}
@@ -675,12 +683,21 @@ proc draw_pf_ota {} {
         set yu [dict get $upper $net]
         set yl [dict get $lower $net]
         set xj [dict get $join $net]
-        gateout R1 [dict get $r1 $net] 1 $yu
-        gateout R2 [dict get $r2 $net] -1 $yl
-        gateout TG [dict get $tg $net] 1 $yl
-        hwire m2 $yu [fx R1 [dict get $r1 $net]] [dict get $edge $net]
-        hwire m2 $yl [fx R2 [dict get $r2 $net]] [fx TG [dict get $tg $net]]
-        hwire m2 $yl $xj [fx TG [dict get $tg $net]]
+        set xu [list [dict get $edge $net]]
+        set xl [list $xj]
+        foreach {name rows side y} [list R1 $r1 1 $yu R2 $r2 -1 $yl TG $tg 1 $yl] {
+            set j [dict get $rows $net]
+            foreach finger [list $j [expr {[par $name nf] - 1 - $j}]] {
+                gateout $name $finger $side $y
+                if {$name eq "R1"} {
+                    lappend xu [fx $name $finger]
+                } else {
+                    lappend xl [fx $name $finger]
+                }
+            }
+        }
+        hwire m2 $yu [tcl::mathfunc::min {*}$xu] [tcl::mathfunc::max {*}$xu]
+        hwire m2 $yl [tcl::mathfunc::min {*}$xl] [tcl::mathfunc::max {*}$xl]
         via2 $xj $yu
         via2 $xj $yl
         vwire m3 $xj $yu $yl
@@ -688,9 +705,9 @@ proc draw_pf_ota {} {
     }
 
     # Wire ZT and VPF at the tail copy
-    strap TG {0 2 4} -16.3 [ringx TG -1] [ringx TG 1] -3
+    strap TG {0 2 4 6 8} -16.3 [ringx TG -1] [ringx TG 1] -3
     ringtie TG -16.3
-    strap TG {1 3} -15.7 3.9
+    strap TG {1 3 5 7} -15.7 3.9
     via2 -3 -16.3
     via2 3.9 -15.7
 
@@ -732,7 +749,10 @@ proc draw_pf_ota {} {
         via1 [par $b x] $y
         hwire m2 $y [par $a x] [par $b x]
     }
-    foreach {name xt} {XRS1 -19 XRS2 19 XRDE 19} {
+    # The VSS trunks run between resistors, where only resistor bodies lie below them.
+    set trunkw -20.35
+    set trunke 22.45
+    foreach {name xt} [list XRS1 $trunkw XRS2 $trunke XRDE $trunke] {
         set y [expr {[par $name y] - [par $name l] / 2.0 - 0.4}]
         via1 [par $name x] $y
         hwire m2 $y [par $name x] $xt
@@ -740,25 +760,28 @@ proc draw_pf_ota {} {
     }
 
     # Run VSS trunks
-    foreach x {-19 19} {
+    foreach x [list $trunkw $trunke] {
         via2 $x -26.5
         vwire m3 $x -26.5 [expr {$yn + 1.4}]
     }
 
     # Bring RP, RN and RD up to the sinks
-    foreach name {XRS1 XRS2 XRDC} {
-        stack [par $name x] $tophi 1 3
-    }
-    foreach {name x xs} {XS1 -8.8 -5 XS2 8.8 5} {
+    # RP and RN jog in on metal2 above the CR1 row, so that they rise clear of the CMC diode and clamp.
+    foreach {name x xs} {XRS1 -8.8 -5 XRS2 8.8 5} {
+        via1 [par $name x] $tophi
+        hwire m2 $tophi [par $name x] $x
+        via2 $x $tophi
         vwire m3 $x $tophi 11.0
         via2 $x 11.0
         via1 $xs 11.0
         hwire m2 11.0 $x $xs
     }
-    vwire m3 -16.3 $tophi 12.0
-    via2 -16.3 12.0
+    set xd [par XRDC x]
+    stack $xd $tophi 1 3
+    vwire m3 $xd $tophi 12.0
+    via2 $xd 12.0
     via1 [sx XSD 1] 12.0
-    hwire m2 12.0 -16.3 [sx XSD 1]
+    hwire m2 12.0 $xd [sx XSD 1]
 
     # Join CMC at the sink gates, diode and clamp
     set ycm [gvia XS1 1]
@@ -773,8 +796,8 @@ proc draw_pf_ota {} {
     vwire m2 [sx XPC 0] 11.3 $ycm 0.32
     hwire m2 $ycm [fx XSD 0] $east
     pin CMC m2 $east $ycm
-    hwire m2 10.7 [sx XPC 1] 19
-    via2 19 10.7
+    hwire m2 10.7 [sx XPC 1] $trunke
+    via2 $trunke 10.7
 
     # Join SP and SN
     foreach {s n x} {XS1 XN1 -5 XS2 XN2 5} {
@@ -859,7 +882,7 @@ proc draw_pf_ota {} {
     via2 -1.29 $yf
     via2 1.29 [expr {$yf - 1.5}]
     vwire m3 -1.29 -7.0 $yf
-    vwire m3 1.29 -7.0 [expr {$yf - 1.5}]
+    vwire m3 1.29 -8.5 [expr {$yf - 1.5}]
     rect nwell {*}[span {XF XFD XFDC}]
 
     # Bring FK up to the clamp diode
@@ -890,6 +913,7 @@ proc draw_pf_ota {} {
 # ---------------------------------------------------------------------------------------------
 
 proc draw_pf_vb {} {
+    variable anchor
     begin pf_vb
 
     # Split the tail into four rows of 20 fingers, stacked down from the channel
@@ -925,6 +949,9 @@ proc draw_pf_vb {} {
     set ccy [expr {$y1 + 7.4}]
     mim xcg $ccx $ccy 10 10
 
+    # Place R_Z left of the capacitor, above the end of R_B
+    res xrz rb [expr {$ccx - 6.5}] [expr {[lindex $rb 3] + 1.2}] 0.35 4
+
     # Wire the tail rows to spines at the left and risers over the rows
     for {set j 0} {$j < 4} {incr j} {
         tap xt$j:VSS VSS [expr {$xl - 1.1}] 0.8
@@ -946,7 +973,15 @@ proc draw_pf_vb {} {
     taps xa {{AD AD -2.58} {g:Q Q -1.6} {AS AS -0.65} {g:CR2 CR2 0.3} {VGO VGO 1.25} {rb AS 2.58}}
     taps xat {{AS AS -1.145} {g:VPB VPB -0.3} {rb VDD 0.5} {VDD VDD 1.3}}
     tap xcg:bot VSS [expr {$ccx + 5.45}] 0.6
-    tap xcg:top VGO [expr {$ccx - 3.0}]
+
+    # Wire R_Z from VGO to the top plate, which is taken round to the west of the capacitor on metal3
+    tap xrz:0:w VGO [expr {$ccx - 14.2}]
+    set xz [expr {$ccx - 8.1}]
+    set yz [lindex [dict get $anchor xrz:0:e] 1]
+    set yt [lindex [dict get $anchor xcg:top] 1]
+    stack $xz $yz 1 3
+    vwire m3 $xz $yt $yz 0.4 0
+    hwire m3 $yt $xz [expr {$ccx - 3.0}] 0.4 0.2
 
     set width [expr {max([lindex $xg 2], $ccx + 6.0) + 0.6}]
     tracks {CR1 CR2 VTAIL VGO VGI VPB VICP VICN PD VDD VSS} -0.6 $width
@@ -1014,8 +1049,8 @@ proc draw_pf_srv {} {
     set mn [mos pairn nfet_01v8 lt [expr {[lindex $mp 2] + 1.2}] 0 4 2 {VCM VCM} {T2B SD T1B}]
     set t2 [mos tails2 nfet_01v8 lt [expr {[lindex $mn 2] + 1.2}] 0 0.42 6 {VNB VNB} {T2B TG T2A}]
     set gs [mos gates nfet_01v8 lt [expr {[lindex $t2 2] + 1.2}] 0 2 0.5 {OUTP OUTN} {VSS TG VSS}]
-    set sn [mos switchn nfet_01v8 lt [expr {[lindex $gs 2] + 2.0}] 0 1 0.15 {FC} {SRO VFPR}]
-    set sp [mos switchp pfet_01v8 lt [expr {[lindex $sn 2] + 1.9}] 0 2 0.15 {FCB} {SRO VFPR}]
+    set sn [mos switchn nfet_01v8 lt [expr {[lindex $gs 2] + 2.0}] 0 1 0.15 {HA} {SRO VFPR}]
+    set sp [mos switchp pfet_01v8 lt [expr {[lindex $sn 2] + 1.9}] 0 2 0.15 {HAB} {SRO VFPR}]
 
     # Place the mirror and the capacitor below, the capacitor under the second tails
     set yb [expr {min([lindex $mp 1], [lindex $mn 1]) - 1.2}]
@@ -1025,7 +1060,7 @@ proc draw_pf_srv {} {
     mim xcs $cx $cy 12.5 12.5 1
 
     # Stack the tracks, the servo's own ports under VSS
-    set y1 [channel 1.0 {PD 0.4 VFPR 0.4 FC 0.4 FCB 0.4 VSS 0.6 VNB 0.4 T1A 0.4 T1B 0.4 T2A 0.4
+    set y1 [channel 1.0 {VFPR 0.4 HA 0.4 HAB 0.4 VSS 0.6 VNB 0.4 T1A 0.4 T1B 0.4 T2A 0.4
         T2B 0.4 OUTP 0.4 OUTN 0.4 VCM 0.4 SD 0.4 SRO 0.4 TG 0.4 VDD 0.6}]
 
     # Place the resistors above the channel, R1 and R2 interleaved in two strips each
@@ -1038,8 +1073,8 @@ proc draw_pf_srv {} {
     taps pairn {{T2B T2B -2.29} {g:VCM VCM -1.145} {SD SD 0} {rt VSS 1.145} {T1B T1B 2.29}}
     taps tails2 {{T2B T2B -6.29} {g:VNB VNB -3.1} {TG TG 0} {rt VSS 3.1} {T2A T2A 6.29}}
     taps gates {{VSS VSS -1.6} {g:OUTP OUTP -0.75} {g:OUTN OUTN 0.395} {TG TG 1.56}}
-    taps switchn {{g:FC FC -1.8} {SRO SRO -0.9} {VFPR VFPR 0.9}}
-    taps switchp {{g:FCB FCB -1.8} {SRO SRO -0.9} {VFPR VFPR 0.9} {rt VDD 1.8}}
+    taps switchn {{g:HA HA -1.8} {SRO SRO -0.9} {VFPR VFPR 0.9}}
+    taps switchp {{g:HAB HAB -1.8} {SRO SRO -0.9} {VFPR VFPR 0.9} {rt VDD 1.8}}
 
     # Wire the mirror and the capacitor through gaps in the row above
     taps mirror {{SD SD -7.05} {g:SD SD -3.55} {VDD VDD -0.95} {SRO SRO 2.15} {rt VDD 4.95}}
@@ -1055,7 +1090,7 @@ proc draw_pf_srv {} {
     link resistors:0:e resistors:2:e [expr {$rx + 26.7}]
 
     set width [expr {max([lindex $sp 2], $rx + 27.3)}]
-    tracks {OUTP OUTN VCM SRO VNB VFPR FC FCB PD VDD VSS} -0.6 [expr {$width + 0.6}]
+    tracks {OUTP OUTN VCM SRO VNB VFPR HA HAB VDD VSS} -0.6 [expr {$width + 0.6}]
     finish
 }
 
@@ -1104,15 +1139,6 @@ proc draw_pf_unit {} {
         lassign [track_at XSV $net] y h
         hwire m2 $y [expr {$svr - 0.3}] [expr {$cml + 0.3}] $h 0
     }
-
-    # Bring PD up the west edge to the servo
-    set xpd [expr {$vbl - 0.25}]
-    set ypd [lindex [track_at XSV PD] 0]
-    foreach y [list $vb(PD) $ypd] {
-        hwire m2 $y $xpd [expr {$vbl + 0.3}] 0.4 0
-        via2 $xpd $y
-    }
-    vwire m3 $xpd $vb(PD) $ypd 0.3 0
 
     # Join CR2 across the gap at the full track width
     hwire m2 $ycr2 [expr {$vbt - 0.3}] [expr {$otal + 0.16}] $vbh(CR2) 0
@@ -1217,7 +1243,7 @@ proc draw_pf_unit {} {
         set y [lindex [track_at XCM $net] 0]
         pin $name m2 [expr {$cml - 0.4}] [expr {$y - 0.2}] [expr {$cml + 0.3}] [expr {$y + 0.2}]
     }
-    foreach name {SRO VFPR FC FCB} {
+    foreach name {SRO VFPR HA HAB} {
         set y [lindex [track_at XSV $name] 0]
         pin $name m2 $svl [expr {$y - 0.2}] [expr {$svl + 0.3}] [expr {$y + 0.2}]
     }
