@@ -598,12 +598,12 @@ proc draw_pf_ota {} {
     set east 28
 
     # Place the quads and tail copy
-    # Each quad device is two fingers of 4.5/2 mirrored about its row's centre, so that every device
-    # and every pair has the row's centroid: dummy, A1, B1, B2, A2, A2, B2, B1, A1, dummy. Stripes 2
-    # and 8 carry FX, 4 and 6 FY, the rest the row's source. The rows sit one finger pitch east of
-    # the OTA's axis, which keeps the gate risers off the well tie at x = 0 and the four west
-    # resistors inside the west edge. Each tail copy is two fingers of 1.25/2 mirrored the same way,
-    # half a pitch off the quads, so that its gate risers fall between those of the CR2 row.
+    # Each quad device is two 4.5/2 fingers set mirror-wise about its row's centre, so that every
+    # device and every pair shares that centroid: dummy, QA1, QB1, QB2, QA2, QA2, QB2, QB1, QA1, dummy
+    # in the CR1 row, and QA4, QB4, QB3, QA3 in the same places in the CR2 row. Stripes 2 and 8 carry
+    # FX, 4 and 6 FY, the rest the row's source. The tail copies are two 1.25/2 fingers each, set the
+    # same way. The rows sit one pitch east of x = 0 to keep their gate risers off the well tie, and
+    # the tail copies half a pitch further, so that their risers fall between those of the CR2 row.
     set qx 2.29
     put R1 nfet_01v8_lvt $qx 0 [dict merge $tied {w 4.5 l 2 nf 10}]
     put R2 nfet_01v8_lvt $qx -8.5 [dict merge $tied {w 4.5 l 2 nf 10}]
@@ -974,7 +974,7 @@ proc draw_pf_vb {} {
     taps xat {{AS AS -1.145} {g:VPB VPB -0.3} {rb VDD 0.5} {VDD VDD 1.3}}
     tap xcg:bot VSS [expr {$ccx + 5.45}] 0.6
 
-    # Wire R_Z from VGO to the top plate, which is taken round to the west of the capacitor on metal3
+    # Wire R_Z between VGO and the top plate's via3 below the capacitor
     tap xrz:0:w VGO [expr {$ccx - 14.2}]
     set xz [expr {$ccx - 8.1}]
     set yz [lindex [dict get $anchor xrz:0:e] 1]

@@ -34,7 +34,7 @@ Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode
 
 ## Layout
 
-The slice pf_unit is drawn by layout/pf_unit.tcl, one batch Magic script that places the kit's own device generators with the schematic's sizes and wires them. `make layout` writes build/layout/pf_unit.gds. The script holds one set of helpers (paint and vias, the device generator wrapper put and its transistor, resistor and MIM forms mos, res and mim, the device-relative wiring helpers, and the metal2 channel with tap), then one section per block, pf_ota, pf_vb, pf_cmfb and pf_srv, and the pf_unit top that places the blocks and wires them. The slice is 128.8 by 119.0 um. pf_ota sits on the right, with both quads as common-centroid rows (dummy, pair A, pair B, pair B, pair A, dummy) on shared source strips. The CR1 row, the CR2 row and the fold-line gating devices each sit in an isolated p-well inside one deep n-well tied to VDD, with each well tapped to its own source net. pf_vb sits on the left, flipped so that CR2 crosses to the OTA as one straight metal2 bar, and pf_cmfb sits above the OTA between the mirrored output runs. pf_srv sits above pf_vb, with its shared tracks (VSS, VNB, OUTP, OUTN, VCM and VDD) at the heights of those of pf_cmfb, so that they join straight across. Its pairs and tails sit in one row under its channel, its two 100 um resistors are interleaved above the channel, and the mirror and the MIM capacitor sit in a second row below. Every port is labelled on metal in the top cell, and metal5 is left free.
+The slice pf_unit is drawn by layout/pf_unit.tcl, one batch Magic script that places the kit's own device generators with the schematic's sizes and wires them. `make layout` writes build/layout/pf_unit.gds. The script holds one set of helpers (paint and vias, the device generator wrapper put and its transistor, resistor and MIM forms mos, res and mim, the device-relative wiring helpers, and the metal2 channel with tap), then one section per block, pf_ota, pf_vb, pf_cmfb and pf_srv, and the pf_unit top that places the blocks and wires them. The slice is 128.8 by 119.0 um. pf_ota sits on the right, with both quads as common-centroid rows on shared source strips, each device in two fingers set mirror-wise about its row's centre (dummy, QA1, QB1, QB2, QA2, QA2, QB2, QB1, QA1, dummy in the CR1 row). The CR1 row, the CR2 row and the fold-line gating devices each sit in an isolated p-well inside one deep n-well tied to VDD, with each well tapped to its own source net. pf_vb sits on the left, flipped so that CR2 crosses to the OTA as one straight metal2 bar, and pf_cmfb sits above the OTA between the mirrored output runs. pf_srv sits above pf_vb, with its shared tracks (VSS, VNB, OUTP, OUTN, VCM and VDD) at the heights of those of pf_cmfb, so that they join straight across. Its pairs and tails sit in one row under its channel, its two 100 um resistors are interleaved above the channel, and the mirror and the MIM capacitor sit in a second row below. Every port is labelled on metal in the top cell, and metal5 is left free.
 
 signoff/pf_unit.toml checks the slice alone (DRC in KLayout and Magic, LVS in Netgen, capacitance extraction) and runs the slice transconductance row on the extracted netlist. Every filter bench simulates the extracted slice, capacitance only, while the bias, DAC, logic and ladder wiring are still schematic with estimated loads.
 
