@@ -177,3 +177,11 @@ Several boosters left their line away from its value when FC fell, and the filte
 ## THD over mismatch lost to a new draw
 
 The wake-up devices added to pf_bias and removed from the slice changed the fixed-seed mismatch draw of every later device, and the CI's eight samples then read -38.97 dBc at ss_cold sample 7 and -39.22 dBc at ff_cold sample 7. The circuit itself was not worse: with the ladder put first in the netlist, so that both designs drew the same slices, the new design read within 0.5 dB of the old one or better in seven of eight samples at ss_cold. Switching the mismatch off by group (review/mismatch_off.py) gave 6.2 dB back in sample 7 for pf_bias alone, 3.9 dB of it from the overdrive reference pair XRP and XRQ, whose offset goes straight into the overdrive a of every tail. The pair is now four times its area at the same W/L (3.8 by 4 um), which moved a at tt, and R_A is lengthened from 57.2 to 64 um to set the tail back. Sample 7 now reads -40.7 dBc at ss_cold, and the active power at tt fell from 3.950 to 3.927 mW. Two other attempts are kept only here: the pair at 4 um long with its copies XGAS and XGAC too (3.25 mW, THD -41.4 dBc at ss_cold), and the pair at twice its width at 2 um (3.62 mW, -45.5 dBc at ss_cold nominal and -36.6 dBc over the samples).
+
+## V_B loop margin lost to the larger quads
+
+At four times their area, the quads put four times the gate capacitance on CR1 and CR2, and the V_B loop's phase margin fell from 48.7 to 43.1 degrees at ss_cold (schematic, code 16). A larger compensation capacitor restored it (50.6 degrees at 12 by 12 um, 57.4 at 14 by 14 um), but the lower loop bandwidth raised the floating source's impedance at twice the tone frequency, and the nominal THD at ss_cold fell from -47.5 to -46.1 and -44.6 dBc. A resistor R_Z in series with the 10 by 10 um capacitor gives a zero that takes the phase back at the same bandwidth. At 0.35 by 4 um the margin is 59.2 degrees at ss_cold and the THD is unchanged (-47.5 dBc); 0.35 by 2 um gave 53.6 and 0.35 by 7 um 64.8 degrees.
+
+## Unit OTA clipping at mid code at ss_cold
+
+With the 2 um quads, G at a given code rose about 3% at tt and ss_cold, and the unit distortion bench (ota_hd3, both inputs at 200 mV peak, code 16) read HD3 -34.0 dBc at ss_cold against -44.6 dBc before. The quads were not the cause: their least overdrive rose from 22.5 to 26.8 mV. At code 16, ss_cold needs only code 8 in the filter, so G is about 30% above its trimmed value, and the output current of 40 uA peak a side took the PMOS cascode of the branch from 1.8 uA to 0.04 uA at the peaks (44 uA at rest). In the filter, slice A runs at the trimmed code and peaks near 32 uA a side. The bench is kept at code 16 as before, and its reading is recorded as clipping of the branch, not as distortion of the quads.
