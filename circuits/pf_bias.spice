@@ -92,12 +92,14 @@ XGL2 VGRO GD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4
 XGC VGRO VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XGRC VGRO PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* tail line: copies of both replica sinks, times 0.965, into four fingers of the tail
+* tail line: copies of both replica sinks, times 0.914, into four fingers of the tail
+* The one-finger replica devices run denser than the quads' 4.5 um fingers at 2 um, so the line is
+* set below the area ratio; at 0.965 the pair-A overdrive was 163 mV at tt and the power 4.04 mW.
 * The quads are 4.74 times the replica devices, so the slice tail of 80 fingers is 19 replica currents.
 XGAC DT EG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.9 l=2 ad=0.55 as=0.55 pd=4.4 ps=4.4
 XGBC DK VGRI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.3 as=9.3 pd=66 ps=66
 XDT DT DT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.3 as=2.3 pd=17 ps=17
-XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=7.72 l=1 nf=2 ad=2.2 as=2.2 pd=17 ps=17
+XDTM VTAIL DT VDD VDD sky130_fd_pr__pfet_01v8 w=7.31 l=1 nf=2 ad=2.2 as=2.2 pd=17 ps=17
 XDK DT VNL DK VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23 as=23 pd=166 ps=166
 XTD TDK VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
 XTDK VTAIL VNL TDK VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23 as=23 pd=166 ps=166
