@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 include mk/ctrl.mk
 
-.PHONY: all venv sim test pytest extracted floating signoff review sweep clean layout layout-plot datasheet-plots
+.PHONY: all venv sim test pytest extracted floating signoff review population sweep clean layout layout-plot datasheet-plots
 
 all: ctrl
 
@@ -67,6 +67,21 @@ review: ctrl venv extracted
 	for corner in tt ss_cold; do \
 		$(PYTHON) review/spread_summary.py build/review/spread/spec/spread --corner $$corner || exit 1; \
 	done
+
+# THD and trimmed edge over the CI's mismatch draw and the project's three named draws, outside make test
+# Every netlist change draws new dies, so the population is judged over all four draws.
+POPULATION_SEEDS := 5 6 7
+POPULATION := build/population
+
+population: ctrl venv extracted
+	$(SIM) thd trim --out $(POPULATION)/ci
+	for seed in $(POPULATION_SEEDS); do \
+		$(SIM) thd trim --seed $$seed --out $(POPULATION)/seed$$seed || exit 1; \
+	done
+	$(PYTHON) review/population.py $(POPULATION)/ci $(foreach seed,$(POPULATION_SEEDS),$(POPULATION)/seed$(seed)) \
+		--row thd_mismatch --limit -40 --near -43
+	$(PYTHON) review/population.py $(POPULATION)/ci $(foreach seed,$(POPULATION_SEEDS),$(POPULATION)/seed$(seed)) \
+		--row passband_edge_mismatch --limit 3 --near 2
 
 # Model passband edge over every code at the five corners, and THD against amplitude, outside make test
 # signoff empties the bench's run folder on every call, so each corner's table is copied out first.

@@ -185,3 +185,11 @@ At four times their area, the quads put four times the gate capacitance on CR1 a
 ## Unit OTA clipping at mid code at ss_cold
 
 With the 2 um quads, G at a given code rose about 3% at tt and ss_cold, and the unit distortion bench (ota_hd3, both inputs at 200 mV peak, code 16) read HD3 -34.0 dBc at ss_cold against -44.6 dBc before. The quads were not the cause: their least overdrive rose from 22.5 to 26.8 mV. At code 16, ss_cold needs only code 8 in the filter, so G is about 30% above its trimmed value, and the output current of 40 uA peak a side took the PMOS cascode of the branch from 1.8 uA to 0.04 uA at the peaks (44 uA at rest). In the filter, slice A runs at the trimmed code and peaks near 32 uA a side. The bench is kept at code 16 as before, and its reading is recorded as clipping of the branch, not as distortion of the quads.
+
+## Active power past its limit with the drawn quads
+
+The first extracted run of the 2 um quads read 4.04 mW at tt, over the 4 mW limit, and the trim chose code 17 there. The schematic had the quads as single 9 um fingers, while the slice draws each as two 4.5 um fingers. The kit's models are binned by finger width, so the schematic's quads were about 4.5% stronger than the drawn ones, and the untrimmed edge at code 16 was 10.45 MHz on the schematic against 9.80 MHz extracted. The replica half quad, one finger of 1.9 um, runs at a higher density than the drawn quads, and the pair-A overdrive at tt had risen from 153 to 163 mV, which costs tail current at every code. The schematic now gives the quads and the fold-line copies the fingers that the slice draws, and the tail line is set to 0.914 of the replica ratio (XDTM 7.31 um, was 7.72 um). The pair-A overdrive at tt is back at 156 mV, the trim chooses code 16 and the active power is 3.85 mW. Shrinking the node capacitors by 2.5% also brought the code back to 16 (3.95 mW), but it raised the noise at ff_hot to 292 to 295 uV, and was not kept.
+
+## Node 4 common-mode loop at ss_cold
+
+On the first extracted slice with the 2 um quads, node 4's fast common-mode loop had 43.9 degrees at ss_cold (48.6 before), at a crossing of 9.9 MHz against 8.7 MHz. The node capacitors are smaller by the added gate load, and that gate load is partly bootstrapped for the common mode, so the common-mode capacitance of each node fell. Two attempts were not kept. The output mirror of pf_cmfb at 6 um in place of 8 um gave 47.5 degrees, but it lowered the sinks' current, the servo then cut the fold, and the noise at ff_hot rose to 292 uV (300 uV at 5.5 um). More degeneration in pf_cmfb (47 um resistors at 62 and 72 um) lowered the gain and made the margin worse (43.6 and 42.8 degrees). The tail line at 0.914 of the replica ratio, taken for the power, gives 46.6 degrees at ss_cold.
