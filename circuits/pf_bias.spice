@@ -243,9 +243,11 @@ XHVN VCF HAB VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 p
 XHVP VCF HA VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * fold gate preset VFR while HA is high: a slice's fold line four times over
+* The replica's cascode gate sits at VSS, not at VPC, because VPC rises by about 0.6 V when its
+* booster lets go; that cut the replica off and left VFR 0.2 V below the need as the hold ended.
 XFRT FRT HAB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.3 as=2.3 pd=17 ps=17
 XFRP FRK VFR FRT VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
-XFRK VFR VPC FRK FRK sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=16 ad=40 as=40 pd=290 ps=290
+XFRK VFR VSS FRK FRK sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=16 ad=40 as=40 pd=290 ps=290
 XFRG VFR VCF FRZ FRZ sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=5.8 as=5.8 pd=44 ps=44
 XFRQ FRZ VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=8 ad=14.5 as=14.5 pd=106 ps=106
 XFRB VFR VNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=2.4 ad=0.5 as=0.5 pd=4 ps=4

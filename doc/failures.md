@@ -193,3 +193,7 @@ The first extracted run of the 2 um quads read 4.04 mW at tt, over the 4 mW limi
 ## Node 4 common-mode loop at ss_cold
 
 On the first extracted slice with the 2 um quads, node 4's fast common-mode loop had 43.9 degrees at ss_cold (48.6 before), at a crossing of 9.9 MHz against 8.7 MHz. The node capacitors are smaller by the added gate load, and that gate load is partly bootstrapped for the common mode, so the common-mode capacitance of each node fell. Two attempts were not kept. The output mirror of pf_cmfb at 6 um in place of 8 um gave 47.5 degrees, but it lowered the sinks' current, the servo then cut the fold, and the noise at ff_hot rose to 292 uV (300 uV at 5.5 um). More degeneration in pf_cmfb (47 um resistors at 62 and 72 um) lowered the gain and made the margin worse (43.6 and 42.8 degrees). The tail line at 0.914 of the replica ratio, taken for the power, gives 46.6 degrees at ss_cold.
+
+## Fold preset cut off by the VPC release
+
+With the 2 um quads the wake-up at tt on the extracted slice took 0.66 us against 0.58 us before. When FC fell, the VPC line rose to 1.02 V for about 50 ns as its booster let go. The fold preset replica's cascode had its gate on VPC, so the replica was cut off, VFR fell to 0.36 V against the 0.52 V that the fold gates settle to, and the held fold lines followed it. The folds then drove every node to 1.35 V before the hold ended. Three attempts that left the replica's cascode on VPC did not help: the replica's lvt device at the 2 um length of the fold-line copies (0.73 us), the same with its tail copy cut from 50 to 40, 34 and 28 um (0.69 to 0.71 us), and the tail line 5% lower (0.66 us). The replica's cascode gate is now tied to VSS, and the wake-up reads 0.51 us at tt and 0.47 to 0.74 us over the corners.
