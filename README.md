@@ -23,7 +23,7 @@ Each of A, B, C and D is a pf_unit slice: pf_ota (two quads, PMOS folded cascode
 | block | file | contents |
 |---|---|---|
 | pf_ota | circuits/pf_ota.spice | two quads on nfet_01v8_lvt with bodies on CR1 and CR2, fold line from the tail, PMOS folded cascode, sinks on res_high_po |
-| pf_vb | circuits/pf_vb.spice | R_B on res_high_po, I_CF copies, pass device and PMOS-input loop amplifier, tail |
+| pf_vb | circuits/pf_vb.spice | R_B on res_high_po, I_CF copies, pass device and PMOS-input loop amplifier with its R_Z and C_G compensation, tail |
 | pf_cmfb | circuits/pf_cmfb.spice | degenerated differential-difference amplifier with a current output |
 | pf_srv | circuits/pf_srv.spice | fold servo: degenerated differential-difference integrator on 0.31 pF, gated by the outputs, preset from VFPR during a wake-up |
 | pf_unit | circuits/pf_unit.spice | the slice |
@@ -55,48 +55,50 @@ signoff/pf_unit.toml checks the slice alone (DRC in KLayout and Magic, LVS in Ne
 
 The datasheet, doc/datasheet.md, gives every row with its margin, the trim, the power-down sequence and the main curves.
 
-Every figure below is from one `signoff run signoff/filter.toml` at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with eight fixed-seed mismatch samples at every corner for the two mismatch rows, on the extracted slice (capacitance only, fingers merged), while the bias, DAC, logic and ladder wiring stay schematic with estimated loads. The last column gives the same run of the previous design, before the wake-up sequence described in doc/design_review.rst.
+Every figure below is from `signoff sim signoff/filter.toml` runs of every row at the five locked corners (tt 1.8 V 27 C; ss 1.7 V and ff 1.9 V, each at -40 and 85 C), with the CI's eight fixed-seed mismatch samples at every corner for the two mismatch rows, on the extracted slice (capacitance only, fingers merged), while the bias, DAC, logic and ladder wiring stay schematic with estimated loads. These are the benches and netlists that `make test` signs off. The last column gives the sign-off run of the previous design, before the quads were enlarged to 9 by 2 um.
 
 | row | bench | limit | tt | worst corner | previous design, worst |
 |---|---|---|---|---|---|
-| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.22 dB | 0.36 dB (ss_hot) | 0.35 dB |
-| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 33.5 dB | 32.9 dB (ss_cold) | 32.9 dB |
-| passband edge error after trim | trim | at most 4% | 1.04% | 1.04% (tt) | 1.40% |
-| the same over mismatch | trim | at most 4% | | 2.22% (ff_cold sample 4) | 2.18% |
-| chosen code | trim | reported | 16 | 9 (ff_cold) to 25 (ss_hot); 6 to 26 over the samples | 9 to 25 |
-| untrimmed edge at code 16 | trim | reported | 9.90 MHz | 7.89 (ss_hot) to 12.70 MHz (ff_cold) | 7.81 to 12.81 MHz |
-| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 33.3 dB | 32.8 dB (ss_hot) | 32.8 dB |
-| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -49.1 dBc | -46.9 dBc (ss_cold) | -47.1 dBc |
-| the same over mismatch | thd | at most -40 dBc | | -40.7 dBc (ss_cold sample 7) | -41.9 dBc, another draw |
-| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 248 uV | 281 uV (ff_hot) | 283 uV |
-| wake-up | wake | at most 1 us | 0.58 us | 0.72 us (ss_hot) | 0.98 us (ss_cold) |
-| wake-up, stretch | wake | 0.4 us | 0.58 us, missed | 0.72 us | 0.98 us |
-| wake-up after 100 ns of power-down | wake_gap | at most 1 us | 0.67 us | 0.75 us (ss_hot) | no row |
-| powered-down VDD current | standby | at most 5 uA | 0.89 uA | 1.30 uA (ff_hot) | 0.13 uA |
-| active power | power | at most 4 mW | 3.93 mW | | 3.95 mW |
-| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 1.40 deg | 1.72 deg (ss_hot), missed | 1.71 deg |
-| common-mode loop phase margin, servos included | cmfb_loop | at least 45 deg | 59.7 deg | 48.6 deg (ss_cold) | 48.9 deg |
-| V_B loop phase margin | vb_loop | at least 45 deg | 53.3 deg | 48.6 deg (ss_cold) | 48.9 deg |
-| bias replica loop phase margin | bias_loop | at least 45 deg | 67.9 deg | 67.5 deg (ff_cold) | 67.3 deg |
-| model against transistors, passband edge | model | at most 3% | 0.23% | 0.24% (ff_cold) | 0.28% |
-| start from either rail, common mode | startup | at most 20 mV | 0.004 mV | 3.3 mV (ss_cold) | 19.7 mV (ss_hot) |
-| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | 0.31% (ss_cold) | 1.0% (ss_hot) |
+| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.21 dB | 0.29 dB (ss_hot) | 0.36 dB |
+| 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 33.7 dB | 32.9 dB (ss_cold) | 32.9 dB |
+| passband edge error after trim | trim | at most 4% | 0.72% | 2.07% (ss_cold) | 1.04% |
+| the same over mismatch | trim | at most 4% | | 1.90% (ff_cold sample 7) | 2.22% |
+| chosen code | trim | reported | 16 | 9 (ss_cold, ff_cold) to 25 (ss_hot) | 9 to 25 |
+| untrimmed edge at code 16 | trim | reported | 9.93 MHz | 7.91 (ss_hot) to 12.96 MHz (ff_cold) | 7.89 to 12.70 MHz |
+| stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 33.4 dB | 32.8 dB (ss_hot) | 32.8 dB |
+| THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -49.3 dBc | -46.8 dBc (ss_cold) | -46.9 dBc |
+| the same over mismatch | thd | at most -40 dBc | | -41.7 dBc (ss_cold sample 2) | -40.7 dBc (ss_cold sample 7) |
+| input noise, 0.1 to 10 MHz | noise | at most 300 uV | 247 uV | 282 uV (ff_hot) | 281 uV |
+| wake-up | wake | at most 1 us | 0.51 us | 0.74 us (ss_hot) | 0.72 us |
+| wake-up, stretch | wake | 0.4 us | 0.51 us, missed | 0.74 us | 0.72 us |
+| wake-up after 100 ns of power-down | wake_gap | at most 1 us | 0.64 us | 0.75 us (ss_hot) | 0.75 us |
+| powered-down VDD current | standby | at most 5 uA | 0.89 uA | 1.30 uA (ff_hot) | 1.30 uA |
+| active power | power | at most 4 mW | 3.85 mW | | 3.93 mW |
+| integrator phase error at 10 MHz, stretch | integrator | 1.5 deg | 1.55 deg, missed | 1.90 deg (ss_hot), missed | 1.72 deg |
+| common-mode loop phase margin, servos included | cmfb_loop | at least 45 deg | 55.9 deg | 46.6 deg (ss_cold) | 48.6 deg |
+| V_B loop phase margin | vb_loop | at least 45 deg | 57.9 deg | 55.9 deg (ss_cold) | 48.6 deg |
+| bias replica loop phase margin | bias_loop | at least 45 deg | 66.4 deg | 65.8 deg (ff_cold) | 67.5 deg |
+| model against transistors, passband edge | model | at most 3% | 0.25% | 0.26% (ff_cold) | 0.24% |
+| start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.52 mV (ss_cold) | 3.3 mV |
+| start from either rail, tone amplitude | startup | at most 5% | below 0.001% | 0.010% (ss_cold) | 0.31% |
 
-Every row of the specification is met. The thinnest margins are the THD over mismatch (0.7 dB, ss_cold sample 7), the common-mode and V_B loop margins at ss_cold (3.6 deg) and the passband edge error at tt. The whole run of both configurations took 15 min 38 s of wall time and 112 CPU-minutes on 8 cores. The wake-up after power-downs of other lengths, over mismatch and at the crossings of review/crossings.toml is given in the design review, doc/design_review.rst.
+Every row of the specification is met. The thinnest margins are the common-mode loop at ss_cold (1.6 deg), the THD over mismatch at ss_cold and the passband edge error at ss_cold, where the codes lie 4% apart. Over the CI's draw and the project's three named draws (`make population`, 32 samples a corner), the THD's mean plus three standard deviations is at most -40.91 dBc (ss_cold), no sample of 160 is above -40 dBc, and 3 are above -43 dBc. The wake-up after power-downs of other lengths, over mismatch and at the crossings of review/crossings.toml, and the population record, are in the design review, doc/design_review.rst.
 
 ### Unit slice
 
-One slice on the shared bias, from the review benches (`make review`), schematic, code 16.
+One slice on the shared bias, from the review benches (`make review`), schematic, code 16, and the transconductance row on the extracted slice.
 
 | figure | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| input noise 0.1 to 10 MHz, uV | ota_noise | 227 | 170 | 253 | 194 | 291 |
-| quad share of the noise | ota_noise | 56% | 59% | 54% | 59% | 54% |
+| input noise 0.1 to 10 MHz, uV | ota_noise | 224 | 161 | 252 | 190 | 301 |
+| quad share of the noise | ota_noise | 56% | 59% | 54% | 60% | 55% |
 | fold-source share of the noise | ota_noise | 38% | 36% | 40% | 34% | 38% |
-| HD3, both inputs at 200 mV peak, dBc | ota_hd3 | -49.7 | -44.3 | -48.4 | -49.5 | -46.7 |
-| least quad overdrive at the peak, mV | ota_hd3 | 44 | 25 | 42 | 44 | 59 |
-| pair-A overdrive without signal, mV | ota_hd3 | 153 | 134 | 151 | 153 | 168 |
-| transconductance at code 14, uS | unit_gm | 148 | 198 | 131 | 174 | 117 |
+| HD3, both inputs at 200 mV peak, dBc | ota_hd3 | -49.2 | -38.9 | -47.6 | -48.8 | -46.5 |
+| least quad overdrive at the peak, mV | ota_hd3 | 47 | 28 | 43 | 48 | 61 |
+| pair-A overdrive without signal, mV | ota_hd3 | 156 | 137 | 152 | 158 | 170 |
+| transconductance at code 14, uS | unit_gm | 151 | 211 | 132 | 180 | 113 |
+
+At ss_cold, code 16 puts G about 30% above the value that the trim chooses there (code 9), and with both inputs at 200 mV peak the branch's PMOS cascode nearly cuts off at the tone peaks, which sets the HD3 of that column (doc/failures.md, "Unit OTA clipping at mid code at ss_cold").
 
 The transconductance row runs from signoff/pf_unit.toml on the extracted slice, where it must lie between 100 and 285 uS, the range in which a code from 2 to 29 reaches 10 MHz. The single-slice benches hold the slice's outputs, so they set its servo's pull gate through a slow bench loop that leaves the held outputs with no common-mode current, as the servo does in the filter.
 
@@ -154,19 +156,19 @@ The bench `model` of signoff/filter.toml runs all of this at one corner in about
 
 and the whole code range at the five corners with `make sweep`, which writes doc/sweep.csv and doc/sweep.png, and the model's THD against amplitude at the trimmed code of each corner into doc/thd_amplitude.csv and doc/thd_amplitude.png. A corner at which no code lands within 4% of 10 MHz is marked so in both.
 
-Figures from the model, from the `model` bench of the same sign-off run on the extracted slice (capacitance only, fingers merged), with pf_dac, pf_bias and pf_ctrl as schematic:
+Figures from the model, from the `model` bench of the same runs on the extracted slice (capacitance only, fingers merged), with pf_dac, pf_bias and pf_ctrl as schematic:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| trimmed code | 16 | 11 | 25 | 9 | 22 |
-| transistor edge, MHz | 9.896 | 10.071 | 10.036 | 10.040 | 10.033 |
-| model edge, MHz | 9.872 | 10.048 | 10.025 | 10.016 | 10.012 |
-| model against transistor (limit 3%) | 0.23% | 0.23% | 0.11% | 0.24% | 0.21% |
-| input noise, 0.1 to 10 MHz, uV | 247.4 | 210.3 | 226.4 | 259.3 | 280.2 |
-| THD, dBc | -46.8 | -45.2 | -49.9 | -45.1 | -45.7 |
-| stopband, dB | 33.1 | 32.8 | 32.6 | 33.6 | 33.4 |
+| trimmed code | 16 | 9 | 25 | 9 | 24 |
+| transistor edge, MHz | 9.928 | 9.776 | 10.104 | 10.093 | 10.031 |
+| model edge, MHz | 9.904 | 9.754 | 10.091 | 10.067 | 10.011 |
+| model against transistor (limit 3%) | 0.25% | 0.23% | 0.13% | 0.26% | 0.21% |
+| input noise, 0.1 to 10 MHz, uV | 245.9 | 217.7 | 230.6 | 253.9 | 281.3 |
+| THD, dBc | -48.3 | -47.3 | -48.5 | -47.5 | -46.1 |
+| stopband, dB | 33.2 | 32.9 | 32.6 | 33.9 | 33.7 |
 
-The model's noise lies within 0.5% of the noise bench at every corner. Its THD comes from DC coefficients alone and reads between 1.0 dB better (ss_hot) and 4.1 dB worse (ff_hot) than the thd bench, so the model does not stand in for the thd bench. The tests of the model are in tests/test_model.py and run with `make pytest`.
+The model's noise lies within 0.5% of the noise bench at every corner. Its THD comes from DC coefficients alone and reads between 0.5 dB better (ss_cold) and 3.8 dB worse (ff_hot) than the thd bench, so the model does not stand in for the thd bench. The tests of the model are in tests/test_model.py and run with `make pytest`.
 
 ![Passband edge against code](doc/sweep.png)
 
@@ -180,6 +182,7 @@ You need the sign-off command `signoff`, ngspice, Yosys with read_slang, Icarus 
 | `make sim` | synthesises pf_ctrl, draws the slice, runs the typical function, trim and AC benches, and writes doc/response.png |
 | `make test` | runs the pytest tests, then `signoff run signoff/filter.toml` over every corner and the mismatch samples, and `signoff run signoff/pf_unit.toml` on the drawn slice |
 | `make review` | runs the design-review benches of doc/design_review.rst, with the spread bench over 32 samples at tt and ss_cold |
+| `make population` | runs thd and trim over the CI's mismatch draw and the three named draws (seeds 5, 6 and 7), and prints the population of each corner with review/population.py |
 | `make sweep` | runs the model's parameter benches at the five corners and writes doc/sweep.csv, doc/sweep.png, doc/thd_amplitude.csv and doc/thd_amplitude.png |
 | `make datasheet-plots` | runs the response at each corner, the noise density and the wake-up at tt, and writes their PNGs into doc/ |
 | `make layout` | draws the slice into build/layout/pf_unit.gds |

@@ -51,50 +51,50 @@ The figures below hold at five corners: tt (1.8 V, 27 C), ss at 1.7 V with res a
 
 ## Electrical characteristics
 
-Each figure comes from one `signoff run signoff/filter.toml` on the extracted slice (capacitance only, fingers merged), with pf_bias, pf_dac, pf_ctrl and the ladder wiring as schematic with estimated loads. The filter core around the slices is not drawn yet. The mismatch rows run eight fixed-seed samples at every corner. Rows marked "model" come from the Python model at that corner, with its parameters taken from the extracted slice in the same run.
+Each figure comes from `signoff sim signoff/filter.toml` runs of every row on the extracted slice (capacitance only, fingers merged), with pf_bias, pf_dac, pf_ctrl and the ladder wiring as schematic with estimated loads, the benches and netlists that `make test` signs off. The filter core around the slices is not drawn yet. The mismatch rows run the CI's eight fixed-seed samples at every corner. Rows marked "model" come from the Python model at that corner, with its parameters taken from the extracted slice in the same run.
 
 | parameter | conditions | limit | tt | worst corner | margin |
 |---|---|---|---|---|---|
-| passband gain | 2 MHz, code 16 | -1 to 1 dB | 0.22 dB | 0.36 dB (ss_hot) | 0.64 dB |
-| 50 MHz below 2 MHz | code 16 | at least 24 dB | 33.5 dB | 32.9 dB (ss_cold) | 8.9 dB |
-| passband edge error | trimmed code | at most 4% | 1.04% | 1.04% (tt) | 2.96% |
-| passband edge error over mismatch | trimmed code, 8 samples | at most 4% | | 2.22% (ff_cold sample 4) | 1.78% |
-| stopband attenuation | 2.5 fp to 100 MHz, trimmed code | at least 24 dB | 33.3 dB | 32.8 dB (ss_hot) | 8.8 dB |
-| THD | 2 MHz, 200 mV peak differential | at most -40 dBc | -49.1 dBc | -46.9 dBc (ss_cold) | 6.9 dB |
-| THD over mismatch | as above, 8 samples | at most -40 dBc | -44.4 dBc | -40.7 dBc (ss_cold sample 7) | 0.7 dB |
-| input-referred noise | 0.1 to 10 MHz, from .noise | at most 300 uV | 248 uV | 281 uV (ff_hot) | 19 uV |
-| wake-up time | EN to output CM within 20 mV and 5 MHz tone within 5% | at most 1 us | 0.58 us | 0.72 us (ss_hot) | 0.28 us |
-| wake-up after 100 ns of power-down | as above, from a settled active state, code 16 | at most 1 us | 0.67 us | 0.75 us (ss_hot) | 0.25 us |
+| passband gain | 2 MHz, code 16 | -1 to 1 dB | 0.21 dB | 0.29 dB (ss_hot) | 0.71 dB |
+| 50 MHz below 2 MHz | code 16 | at least 24 dB | 33.7 dB | 32.9 dB (ss_cold) | 8.9 dB |
+| passband edge error | trimmed code | at most 4% | 0.72% | 2.07% (ss_cold) | 1.93% |
+| passband edge error over mismatch | trimmed code, 8 samples | at most 4% | | 1.90% (ff_cold sample 7) | 2.10% |
+| stopband attenuation | 2.5 fp to 100 MHz, trimmed code | at least 24 dB | 33.4 dB | 32.8 dB (ss_hot) | 8.8 dB |
+| THD | 2 MHz, 200 mV peak differential | at most -40 dBc | -49.3 dBc | -46.8 dBc (ss_cold) | 6.8 dB |
+| THD over mismatch | as above, 8 samples | at most -40 dBc | -47.5 dBc | -41.7 dBc (ss_cold sample 2) | 1.7 dB |
+| input-referred noise | 0.1 to 10 MHz, from .noise | at most 300 uV | 247 uV | 282 uV (ff_hot) | 18 uV |
+| wake-up time | EN to output CM within 20 mV and 5 MHz tone within 5% | at most 1 us | 0.51 us | 0.74 us (ss_hot) | 0.26 us |
+| wake-up after 100 ns of power-down | as above, from a settled active state, code 16 | at most 1 us | 0.64 us | 0.75 us (ss_hot) | 0.25 us |
 | powered-down VDD current | EN low, IREF excluded | at most 5 uA | 0.89 uA | 1.30 uA (ff_hot) | 3.70 uA |
-| active power | tt only | at most 4 mW | 3.93 mW | | 0.07 mW |
-| common-mode loop phase margin | nodes 1, 3 and 4, fast loops and servos | at least 45 deg | 59.7 deg | 48.6 deg (ss_cold) | 3.6 deg |
-| V_B loop phase margin | loaded by the quads | at least 45 deg | 53.3 deg | 48.6 deg (ss_cold) | 3.6 deg |
-| bias replica loop phase margin | loaded as in the filter | at least 45 deg | 67.9 deg | 67.5 deg (ff_cold) | 22.5 deg |
-| start from either rail | output CM and tone amplitude against a normal wake-up | at most 20 mV and 5% | 0.004 mV and below 0.001% | 3.3 mV and 0.31% (ss_cold) | 16.7 mV |
-| model against transistors | passband edge at the trimmed code | at most 3% | 0.23% | 0.24% (ff_cold) | 2.76% |
-| input-referred noise, model | as above | | 247 uV | 280 uV (ff_hot) | |
-| THD, model | 2 MHz, 200 mV peak | | -46.8 dBc | -45.1 dBc (ff_cold) | |
-| stopband attenuation, model | as above | | 33.1 dB | 32.6 dB (ss_hot) | |
+| active power | tt only | at most 4 mW | 3.85 mW | | 0.15 mW |
+| common-mode loop phase margin | nodes 1, 3 and 4, fast loops and servos | at least 45 deg | 55.9 deg | 46.6 deg (ss_cold) | 1.6 deg |
+| V_B loop phase margin | loaded by the quads | at least 45 deg | 57.9 deg | 55.9 deg (ss_cold) | 10.9 deg |
+| bias replica loop phase margin | loaded as in the filter | at least 45 deg | 66.4 deg | 65.8 deg (ff_cold) | 20.8 deg |
+| start from either rail | output CM and tone amplitude against a normal wake-up | at most 20 mV and 5% | below 0.001 mV and 0.001% | 0.52 mV and 0.010% (ss_cold) | 19.5 mV |
+| model against transistors | passband edge at the trimmed code | at most 3% | 0.25% | 0.26% (ff_cold) | 2.74% |
+| input-referred noise, model | as above | | 246 uV | 281 uV (ff_hot) | |
+| THD, model | 2 MHz, 200 mV peak | | -48.3 dBc | -46.1 dBc (ff_hot) | |
+| stopband attenuation, model | as above | | 33.2 dB | 32.6 dB (ss_hot) | |
 
-The model's THD uses the DC third-order coefficients of the slice alone, and reads between 1.0 dB better and 4.1 dB worse than the transistor THD bench, so it does not stand in for it.
+The model's THD uses the DC third-order coefficients of the slice alone, and reads between 0.5 dB better and 3.8 dB worse than the transistor THD bench, so it does not stand in for it.
 
-Two stretch goals are missed. The wake-up takes 0.58 to 0.72 us against 0.4 us, and the unit integrator's phase error at 10 MHz with a 1 pF load is 1.40 deg at tt and 1.72 deg at ss_hot against 1.5 deg.
+Two stretch goals are missed. The wake-up takes 0.47 to 0.74 us against 0.4 us, and the unit integrator's phase error at 10 MHz with a 1 pF load is 1.55 deg at tt and 1.90 deg at ss_hot against 1.5 deg.
 
-The THD over mismatch holds at every corner, with 0.7 dB to spare in the worst of the 40 samples (ss_cold sample 7). Each slice's fold servo holds its node's common mode within a few millivolts of VCM and keeps the branch current at its nominal 42 to 46 uA, whatever the mismatch of the fold line, so the quads keep their range. The worst samples are set either by the quads or by the offset of the overdrive reference pair, whose area was quadrupled for this reason. The design review, doc/design_review.rst, gives the mismatch runs outside the sign-off.
+The THD over mismatch holds at every corner with 1.7 dB to spare in the worst of the CI's 40 samples (ss_cold sample 2). Over the CI's draw and three further named draws, 32 samples a corner, its mean plus three standard deviations is at most -40.9 dBc (ss_cold) and no sample of 160 is above -40 dBc. The quads are 9 by 2 um, four times the area of the first design, so their threshold offset no longer sets the worst samples. Each slice's fold servo holds its node's common mode within a few millivolts of VCM and keeps the branch current at its nominal value whatever the mismatch of the fold line. The worst samples are now set by the spread of the shared bias (the tail line, the replica half quad and the overdrive reference) at ss_cold, where the pair-A overdrive is lowest. The design review, doc/design_review.rst, gives the population and the runs outside the sign-off.
 
 The control logic meets its bench and flow rows: no failures of the self-checking bench over all 64 input combinations, no unknown outputs while EN is low, no routing or DRC violations in the stock OpenROAD flow, and 3.86 ns of setup slack (slow corner) and 4.44 ns of hold slack (fast corner) against a 10 ns virtual clock with a 5% derate.
 
 ### Passband gain over mismatch
 
-The thd bench prints the output amplitude of its 2 MHz tone of 200 mV peak at the trimmed code as thd.tone_mv. The table gives the eight mismatch samples of the same sign-off run, each corner against its own nominal run. The gain spread comes from the slices' own spread of G and of the node capacitors; the sample with the most distortion (ss_cold sample 7, -40.7 dBc) has the second highest amplitude at ss_cold (211.0 mV), because its nodes swing further than most.
+The thd bench prints the output amplitude of its 2 MHz tone of 200 mV peak at the trimmed code as thd.tone_mv. The table gives the CI's eight mismatch samples, each corner against its own nominal run. The gain spread comes from the slices' own spread of G and of the node capacitors. The sample with the most distortion (ss_cold sample 2, -41.7 dBc) has the highest amplitude at ss_cold (203.4 mV), because its nodes swing further than most.
 
 | corner | nominal | lowest and highest sample | spread |
 |---|---|---|---|
-| tt | 197.3 mV | 188.1 to 208.7 mV | -0.41 to +0.49 dB |
-| ss_cold | 197.7 mV | 186.0 to 211.9 mV | -0.53 to +0.60 dB |
-| ss_hot | 197.8 mV | 190.9 to 207.0 mV | -0.31 to +0.40 dB |
-| ff_cold | 196.5 mV | 182.4 to 212.8 mV | -0.65 to +0.69 dB |
-| ff_hot | 196.9 mV | 189.1 to 206.9 mV | -0.35 to +0.43 dB |
+| tt | 197.5 mV | 190.9 to 201.6 mV | -0.30 to +0.17 dB |
+| ss_cold | 197.9 mV | 190.3 to 203.4 mV | -0.34 to +0.24 dB |
+| ss_hot | 198.0 mV | 192.5 to 200.9 mV | -0.24 to +0.13 dB |
+| ff_cold | 196.9 mV | 188.6 to 202.7 mV | -0.37 to +0.25 dB |
+| ff_hot | 197.2 mV | 191.2 to 200.4 mV | -0.27 to +0.14 dB |
 
 ## Trim
 
@@ -102,13 +102,13 @@ The trim code that puts the passband edge nearest 10 MHz differs by corner, beca
 
 | corner | untrimmed edge at code 16 | chosen code | edge error | codes chosen over the 8 mismatch samples |
 |---|---|---|---|---|
-| tt | 9.86 MHz | 16 | 1.40% | 14 to 19 |
-| ss_cold | 11.91 MHz | 11 | 0.29% | 9 to 12 |
-| ss_hot | 7.81 MHz | 25 | 0.64% | 22 to 28 |
-| ff_cold | 12.81 MHz | 9 | 1.18% | 6 to 10 |
-| ff_hot | 8.55 MHz | 22 | 0.05% | 19 to 25 |
+| tt | 9.93 MHz | 16 | 0.72% | 15 to 17 |
+| ss_cold | 12.72 MHz | 9 | 2.07% | 8 to 10 |
+| ss_hot | 7.91 MHz | 25 | 1.04% | 23 to 26 |
+| ff_cold | 12.96 MHz | 9 | 0.93% | 8 to 10 |
+| ff_hot | 8.11 MHz | 24 | 0.31% | 21 to 25 |
 
-The untrimmed edge at code 16 spreads from 7.81 to 12.81 MHz over the corners. Every corner and every sample chooses a code with at least three codes to spare at each end of the range. The model gives the edge at every code (`make sweep`, from the model).
+The untrimmed edge at code 16 spreads from 7.91 to 12.96 MHz over the corners. At ss_cold the codes lie about 4% apart, so the nearest code can leave an error of 2%. Every corner and every sample chooses a code with at least three codes to spare at each end of the range. The model gives the edge at every code (`make sweep`, from the model).
 
 ![Passband edge against code, from the model](sweep.png)
 
@@ -116,12 +116,12 @@ The untrimmed edge at code 16 spreads from 7.81 to 12.81 MHz over the corners. E
 
 While EN is low, pf_ctrl holds every D bit low and PD high. pf_bias clamps the NMOS gate lines to VSS and the PMOS gate lines to VDD and cuts the main VCM divider. A standby divider of 1.9 Mohm stays on and keeps VCM at 0.58 VDD, and transmission gates tie the six ladder nodes to it, so the filter waits at its own common mode rather than at VSS. The IREF master keeps its current, which comes from your reference and is not counted in the VDD pin, so IREF must stay on. The VDD pin draws 1.30 uA at most (ff_hot), most of it in the standby divider.
 
-When EN rises, a pulse FC of about 200 ns, timed by the IREF master, switches in boosters on the PMOS, DAC, I_CF and cascode lines and a start current into the overdrive reference. A hold signal keeps the ladder nodes tied to a 2.4 kohm line at VCM, the fold gate lines tied to a replica of a slice's fold line, and the servos at their preset, until about 120 ns after FC falls. The lines then settle on their own mirrors before the filter is released. The filter is within 20 mV of its output common mode and within 5% of its settled amplitude after 0.58 us at tt and 0.72 us at most (ss_hot), and after 100 ns of power-down from an active state it wakes in 0.75 us at most. The table is from the sign-off run on the extracted slice. You should gate the receiver's sampling for 1 us after EN rises.
+When EN rises, a pulse FC of about 200 ns, timed by the IREF master, switches in boosters on the PMOS, DAC, I_CF and cascode lines and a start current into the overdrive reference. A hold signal keeps the ladder nodes tied to a 2.4 kohm line at VCM, the fold gate lines tied to a replica of a slice's fold line, and the servos at their preset, until about 120 ns after FC falls. The lines then settle on their own mirrors before the filter is released. The filter is within 20 mV of its output common mode and within 5% of its settled amplitude after 0.51 us at tt and 0.74 us at most (ss_hot), and after 100 ns of power-down from an active state it wakes in 0.75 us at most. The table is from the sign-off run on the extracted slice. You should gate the receiver's sampling for 1 us after EN rises.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| wake-up (us) | 0.58 | 0.69 | 0.72 | 0.61 | 0.69 |
-| wake-up after 100 ns of power-down (us) | 0.67 | 0.69 | 0.75 | 0.74 | 0.58 |
+| wake-up (us) | 0.51 | 0.57 | 0.74 | 0.47 | 0.64 |
+| wake-up after 100 ns of power-down (us) | 0.64 | 0.57 | 0.75 | 0.66 | 0.47 |
 | powered-down VDD current (uA) | 0.89 | 0.78 | 0.74 | 1.09 | 1.30 |
 
 ![Wake-up at tt](wake.png)
@@ -138,6 +138,6 @@ Every curve from a transistor bench below comes from the extracted slice at the 
 
 ## Layout
 
-The slice pf_unit is 128.8 by 119.0 um, drawn by a Magic script from the kit's device generators, with common-centroid quads in isolated p-wells and the fold servo above the V_B source. `signoff run signoff/pf_unit.toml` gives zero DRC errors and an LVS match. The core around the four slices (the MIM capacitors, pf_bias, pf_dac, pf_ctrl and the ladder wiring) is not drawn yet.
+The slice pf_unit is 128.8 by 119.0 um, drawn by a Magic script from the kit's device generators, with common-centroid quads of two fingers a device in isolated p-wells and the fold servo above the V_B source. `signoff run signoff/pf_unit.toml` gives zero DRC errors and an LVS match. The core around the four slices (the MIM capacitors, pf_bias, pf_dac, pf_ctrl and the ladder wiring) is not drawn yet.
 
 ![Slice layout](pf_unit.png)

@@ -184,7 +184,7 @@ At four times their area, the quads put four times the gate capacitance on CR1 a
 
 ## Unit OTA clipping at mid code at ss_cold
 
-With the 2 um quads, G at a given code rose about 3% at tt and ss_cold, and the unit distortion bench (ota_hd3, both inputs at 200 mV peak, code 16) read HD3 -34.0 dBc at ss_cold against -44.6 dBc before. The quads were not the cause: their least overdrive rose from 22.5 to 26.8 mV. At code 16, ss_cold needs only code 8 in the filter, so G is about 30% above its trimmed value, and the output current of 40 uA peak a side took the PMOS cascode of the branch from 1.8 uA to 0.04 uA at the peaks (44 uA at rest). In the filter, slice A runs at the trimmed code and peaks near 32 uA a side. The bench is kept at code 16 as before, and its reading is recorded as clipping of the branch, not as distortion of the quads.
+With the 2 um quads, the unit distortion bench (ota_hd3, both inputs at 200 mV peak, code 16) read HD3 -34.0 dBc at ss_cold against -44.6 dBc before, on the first schematic with single-finger quads, and -38.9 dBc on the finished design. The quads were not the cause: their least overdrive rose from 22.5 to 26.8 mV (28.1 mV finished). At code 16, ss_cold needs only code 9 in the filter, so G is about 30% above its trimmed value, and on the first schematic the output current of 40 uA peak a side took the PMOS cascode of the branch from 1.8 uA to 0.04 uA at the peaks (44 uA at rest). In the filter, slice A runs at the trimmed code and peaks near 32 uA a side. The bench is kept at code 16 as before, and its reading at ss_cold is recorded as clipping of the branch, not as distortion of the quads.
 
 ## Active power past its limit with the drawn quads
 
