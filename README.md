@@ -170,6 +170,8 @@ Figures from the model, from the `model` bench of the same runs on the extracted
 
 The model's noise lies within 0.5% of the noise bench at every corner. Its THD comes from DC coefficients alone and reads between 0.5 dB better (ss_cold) and 3.8 dB worse (ff_hot) than the thd bench, so the model does not stand in for the thd bench. The tests of the model are in tests/test_model.py and run with `make pytest`.
 
+The sweep plot was drawn by `make sweep` on the design before the 2 um quads and was not drawn again for this one.
+
 ![Passband edge against code](doc/sweep.png)
 
 ## Use

@@ -112,6 +112,8 @@ The untrimmed edge at code 16 spreads from 7.91 to 12.96 MHz over the corners. A
 
 ![Passband edge against code, from the model](sweep.png)
 
+The code sweep and the THD against amplitude below were drawn by `make sweep` on the design before the 2 um quads and were not drawn again for this one; the response, noise and wake-up curves are from the present design.
+
 ## Power-down and wake-up
 
 While EN is low, pf_ctrl holds every D bit low and PD high. pf_bias clamps the NMOS gate lines to VSS and the PMOS gate lines to VDD and cuts the main VCM divider. A standby divider of 1.9 Mohm stays on and keeps VCM at 0.58 VDD, and transmission gates tie the six ladder nodes to it, so the filter waits at its own common mode rather than at VSS. The IREF master keeps its current, which comes from your reference and is not counted in the VDD pin, so IREF must stay on. The VDD pin draws 1.30 uA at most (ff_hot), most of it in the standby divider.
