@@ -243,6 +243,8 @@ XHVN VCF HAB VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 p
 XHVP VCF HA VCM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * fold gate preset VFR while HA is high: a slice's fold line four times over
+* XFRG keeps the 1 um length of the earlier fold-line copies; at 2 um like the slices' XTG the
+* preset sat lower and the wake-up at tt took 0.73 us, measured with the cascode gate still on VPC.
 * The replica's cascode gate sits at VSS, not at VPC, because VPC rises by about 0.6 V when its
 * booster lets go; that cut the replica off and left VFR 0.2 V below the need as the hold ended.
 XFRT FRT HAB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.3 as=2.3 pd=17 ps=17
