@@ -59,12 +59,12 @@ Every figure below is from `signoff sim signoff/filter.toml` runs of every row a
 
 | row | bench | limit | tt | worst corner | previous design, worst |
 |---|---|---|---|---|---|
-| gain at 2 MHz, code 16 | function | -1 to 1 dB | 0.21 dB | 0.29 dB (ss_hot) | 0.36 dB |
+| gain at 2 MHz with 2 MHz and 50 MHz tones of 100 mV peak each, code 16 | function | -1 to 1 dB | 0.21 dB | 0.29 dB (ss_hot) | 0.36 dB |
 | 50 MHz below 2 MHz, code 16 | function | at least 24 dB | 33.7 dB | 32.9 dB (ss_cold) | 32.9 dB |
-| passband edge error after trim | trim | at most 4% | 0.72% | 2.07% (ss_cold) | 1.04% |
+| 0.25 dB passband edge error after trim | trim | at most 4% | 0.72% | 2.07% (ss_cold) | 1.04% |
 | the same over mismatch | trim | at most 4% | | 1.90% (ff_cold sample 7) | 2.22% |
 | chosen code | trim | reported | 16 | 9 (ss_cold, ff_cold) to 25 (ss_hot) | 9 to 25 |
-| untrimmed edge at code 16 | trim | reported | 9.93 MHz | 7.91 (ss_hot) to 12.96 MHz (ff_cold) | 7.89 to 12.70 MHz |
+| untrimmed 0.25 dB edge at code 16 | trim | reported | 9.93 MHz | 7.91 (ss_hot) to 12.96 MHz (ff_cold) | 7.89 to 12.70 MHz |
 | stopband from 2.5 fp to 100 MHz | atten | at least 24 dB | 33.4 dB | 32.8 dB (ss_hot) | 32.8 dB |
 | THD, 2 MHz at 200 mV peak | thd | at most -40 dBc | -49.3 dBc | -46.8 dBc (ss_cold) | -46.9 dBc |
 | the same over mismatch | thd | at most -40 dBc | | -41.7 dBc (ss_cold sample 2) | -40.7 dBc (ss_cold sample 7) |
@@ -78,7 +78,7 @@ Every figure below is from `signoff sim signoff/filter.toml` runs of every row a
 | common-mode loop phase margin, servos included | cmfb_loop | at least 45 deg | 55.9 deg | 46.6 deg (ss_cold) | 48.6 deg |
 | V_B loop phase margin | vb_loop | at least 45 deg | 57.9 deg | 55.9 deg (ss_cold) | 48.6 deg |
 | bias replica loop phase margin | bias_loop | at least 45 deg | 66.4 deg | 65.8 deg (ff_cold) | 67.5 deg |
-| model against transistors, passband edge | model | at most 3% | 0.25% | 0.26% (ff_cold) | 0.24% |
+| model against transistors, 0.25 dB passband edge | model | at most 3% | 0.25% | 0.26% (ff_cold) | 0.24% |
 | start from either rail, common mode | startup | at most 20 mV | below 0.001 mV | 0.52 mV (ss_cold) | 3.3 mV |
 | start from either rail, tone amplitude | startup | at most 5% | below 0.001% | 0.010% (ss_cold) | 0.31% |
 

@@ -55,10 +55,10 @@ Each figure comes from `signoff sim signoff/filter.toml` runs of every row on th
 
 | parameter | conditions | limit | tt | worst corner | margin |
 |---|---|---|---|---|---|
-| passband gain | 2 MHz, code 16 | -1 to 1 dB | 0.21 dB | 0.29 dB (ss_hot) | 0.71 dB |
+| passband gain | 2 MHz and 50 MHz tones of 100 mV peak each, code 16 | -1 to 1 dB | 0.21 dB | 0.29 dB (ss_hot) | 0.71 dB |
 | 50 MHz below 2 MHz | code 16 | at least 24 dB | 33.7 dB | 32.9 dB (ss_cold) | 8.9 dB |
-| passband edge error | trimmed code | at most 4% | 0.72% | 2.07% (ss_cold) | 1.93% |
-| passband edge error over mismatch | trimmed code, 8 samples | at most 4% | | 1.90% (ff_cold sample 7) | 2.10% |
+| passband edge error | 0.25 dB edge, trimmed code | at most 4% | 0.72% | 2.07% (ss_cold) | 1.93% |
+| passband edge error over mismatch | 0.25 dB edge, trimmed code, 8 samples | at most 4% | | 1.90% (ff_cold sample 7) | 2.10% |
 | stopband attenuation | 2.5 fp to 100 MHz, trimmed code | at least 24 dB | 33.4 dB | 32.8 dB (ss_hot) | 8.8 dB |
 | THD | 2 MHz, 200 mV peak differential | at most -40 dBc | -49.3 dBc | -46.8 dBc (ss_cold) | 6.8 dB |
 | THD over mismatch | as above, 8 samples | at most -40 dBc | -47.5 dBc | -41.7 dBc (ss_cold sample 2) | 1.7 dB |
@@ -71,7 +71,7 @@ Each figure comes from `signoff sim signoff/filter.toml` runs of every row on th
 | V_B loop phase margin | loaded by the quads | at least 45 deg | 57.9 deg | 55.9 deg (ss_cold) | 10.9 deg |
 | bias replica loop phase margin | loaded as in the filter | at least 45 deg | 66.4 deg | 65.8 deg (ff_cold) | 20.8 deg |
 | start from either rail | output CM and tone amplitude against a normal wake-up | at most 20 mV and 5% | below 0.001 mV and 0.001% | 0.52 mV and 0.010% (ss_cold) | 19.5 mV |
-| model against transistors | passband edge at the trimmed code | at most 3% | 0.25% | 0.26% (ff_cold) | 2.74% |
+| model against transistors | 0.25 dB passband edge at the trimmed code | at most 3% | 0.25% | 0.26% (ff_cold) | 2.74% |
 | input-referred noise, model | as above | | 246 uV | 281 uV (ff_hot) | |
 | THD, model | 2 MHz, 200 mV peak | | -48.3 dBc | -46.1 dBc (ff_hot) | |
 | stopband attenuation, model | as above | | 33.2 dB | 32.6 dB (ss_hot) | |
@@ -98,7 +98,9 @@ The thd bench prints the output amplitude of its 2 MHz tone of 200 mV peak at th
 
 ## Trim
 
-The trim code that puts the passband edge nearest 10 MHz differs by corner, because the transconductance follows mobility. Your production test must find the code once per part, for example by measuring the edge at code 16 and stepping from the code that (12 + code) proportionality predicts, as the trim bench does.
+The passband edge is the last frequency below the transmission zero at which the gain is 0.25 dB below its DC gain. The -3 dB frequency lies above it.
+
+The trim code that puts the passband edge nearest 10 MHz differs by corner, because the transconductance, and with it the edge at a fixed code, follows mobility. At code 16 the edge falls from 12.96 MHz at ff_cold to 8.11 MHz at ff_hot (table below), so a code found at one temperature leaves the edge tens of percent from 10 MHz at either end of the temperature range. The code must be found at the operating temperature and supply, and found again whenever either moves. For example, measure the edge at code 16 and step from the code that (12 + code) proportionality predicts, as the trim bench does.
 
 | corner | untrimmed edge at code 16 | chosen code | edge error | codes chosen over the 8 mismatch samples |
 |---|---|---|---|---|
